@@ -104,7 +104,6 @@ CI (`.ci/run`) installs the Debian packages it uses and runs `make check` with a
 | tests/ | tcltest tests of the decoder (cases/ holds their inputs) and the planted faults (faults/) |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/ | block guides, the review table (design_review.rst) and notes on design failures (notes/) |
-| tools/ | draft_schematic.tcl, which drafted the first cut of each leaf schematic from a SPICE subcircuit; the schematics are maintained by hand from then on |
 
 ## Run times
 
