@@ -15,7 +15,9 @@ SP - SN during the decision.
 
 ## Fix
 
-The early-to-late RC of sakmod_clkgen is now 33 kohm and 80 fF. P1E and P2E fall 2.6 ns before P1
-and P2 at the typical corner, 3.8 ns at slow and 2.0 ns at fast, so LAT rises at least 1.9 ns
-before phi1 ends and the bottom plates follow their signals through the whole decision.
-benches/thresholds.sp uses the slow-corner timing.
+The early-to-late RC of the first clock generator was made 33 kohm and 80 fF. P1E and P2E then
+fell 2.6 ns before P1 and P2 at the typical corner, 3.8 ns at slow and 2.0 ns at fast, so LAT rose
+at least 1.9 ns before phi1 ended and the bottom plates followed their signals through the whole
+decision. The 64-device clock generator keeps this lead with an RC of 59 kohm and 41 fF: P1E falls
+3.05 ns before P1 at tt, 4.28 ns at slow and 2.39 ns at fast, and LAT rises 2.92, 4.08 and 2.30 ns
+before phi1 ends. benches/thresholds.sp uses the slow-corner timing.

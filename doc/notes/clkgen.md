@@ -1,44 +1,74 @@
 # Clock generator
 
-sakmod_clkgen turns the bench clock into the two non-overlapping phases and their early, delayed,
-gated and complementary copies. It is built from sg13_lv static gates, rppd resistors and cap_cmim
-capacitors only.
+sakmod_clkgen turns the bench clock into the two non-overlapping phases with their early, delayed
+and complementary copies, the CMFB and logic clocks and the comparators' latch clock. It has 64
+sg13_lv devices, 5 rppd resistors and 5 cap_cmim capacitors, against 123 devices in the first
+version. Every delay is a passive RC.
 
 ## Design
 
-CLK enters a NAND with the inverted PD, so in power-down nothing behind the input gate toggles. Two
-NOR3 gates form the non-overlap core. Each side buffers its NOR output into the early phase (X1,
-X2), delays it through an RC (33 kohm, 80 fF) and ORs the two copies into the late phase (L1, L2),
-which therefore rises with the early phase and falls about 2.6 ns after it. The lead is longer than
-the usual 1 ns because the comparators decide on LAT, which follows P1E, and must be done before
-phi1 ends (see clkgen-early-lead.md). The late phase goes
-through a second RC (33 kohm, 80 fF) back to the other NOR, which sets the non-overlap time. Because
-both delays are passive, they move by about 20% over the corners, where an inverter chain would
-move by a factor of 2.5.
+CLK enters through a gate latch (EN), an AOI21 with an inverter. EN is set while CLK is low and
+PD is low, holds through CLK high, and is cleared by PD at once. The phase 1 core is a NAND3 of
+CLK, EN and the phase 2 feedback F2B, whose output is C1B. The phase 2 core is a NOR3 of CLK, PD
+and the phase 1 feedback F1, whose output is C2. Each feedback is an RC from the other side (C1
+to F1 through 111 kohm and 41 fF, C2B to F2B through 123 kohm and 41 fF), and its delay sets the
+non-overlap time.
 
-P2D comes from one RC (144 kohm, 200 fF) charged from L2 and discharged at once by an nmos when
-phase 2 ends. A NAND3 of L2, the delayed copy and HOLDB drives P2D, so P2D falls with P2 and never
-reaches into phi1. The delay is set by the RC alone, so it is the same at 1 MHz and 4 MHz. The
-sensing inverter is 0.5 um long to keep its crossover current on the slow ramp small.
+The gates that sense these ramps are ratioed on purpose. In the NAND3 the F2B pmos is as wide as
+each nmos of the stack, so C1B falls only when F2B comes near VDD - |Vtp|. In the NOR3 the F1
+nmos is strong against the pmos stack, so C2 rises only when F1 drops near Vtn. Both trip points
+move later on the ramp at the fast corner, where the gates are fastest, and earlier at the slow
+corner. The two effects offset each other, so the non-overlap moves by a factor of 1.6 over the
+corners, where gates with centred trip points gave a factor of 2.7 (see the note on the
+non-overlap spread).
 
-The P phases are NANDs of the early or late phase with HOLDB, followed by an inverter. C1, C2 and
-LCLK are buffered from L1 and L2 without HOLD. LAT is a NOR3 of X1, P1E and PD followed by two
-inverters, so LAT can only rise once P1E has fallen, and it is low in PD. RST is HOLD and not PD.
+C1 and C2 are the early phases. P1E and P2E are C1 or HOLD and C2 or HOLD, each a NOR2 with an
+inverter. The late phases come from a lead RC (59 kohm, 41 fF) that charges from P1EB or C2B and
+is cleared by an nmos on C1 or C2 when the phase starts. P1 is an inverter of L1B and P2 is a
+NOR2 of L2B and HOLD, so P1 and P2 rise with their early phase and fall about 3 ns after it.
 
-| output | logic | in PD |
-|---|---|---|
-| P1, P1B | L1 and not HOLD | low, high |
-| P1E, P1EB | X1 and not HOLD | low, high |
-| P2, P2B | L2 and not HOLD | low, high |
-| P2E, P2EB | X2 and not HOLD | low, high |
-| P2D, P2DB | L2, delayed L2 and not HOLD | low, high |
-| C1, C1B, C2, C2B | L1, L2 | low, high |
-| LCLK | L1 | low |
-| LAT | not X1, not P1E | low |
-| RST, RSTB | HOLD and not PD | low, high |
+P2D is the AND of P2 and D2, a copy of P2 delayed by 257 kohm and 100 fF. It rises about 20 ns
+after P2 and falls with P2, from one delay, so it is the same at 1 MHz and 4 MHz. The NAND2 that
+senses D2 has 0.5u/0.5u devices on D2 to keep its crossover current small on the slow ramp, so
+P2DB falls over about 6 ns. This only delays the pmos half of the INT1 bottom-plate short, whose
+nmos half follows P2D within about 1.3 ns.
 
-HOLD is applied directly. When the logic releases HOLD a few ns after LCLK rises, the first P1 and
-P1E start that much late, which shortens only the first sampling phase.
+LAT is a NOR2 of P1E and PD. It rises once P1E has fallen, stays high through phi2 and falls as
+the next phi1 starts, as in the first version. LCLK is a copy of C1, so the logic registers take
+phi1 rising. RST follows HOLD and RSTB is its complement.
+
+| output | normal operation | HOLD high | PD high (HOLD high) |
+|---|---|---|---|
+| P1, P1B | late phase 1 | high, low | high, low |
+| P1E, P1EB | early phase 1 | high, low | high, low |
+| P2, P2B | late phase 2 | low, high | low, high |
+| P2E, P2EB | early phase 2 | high, low | high, low |
+| P2D, P2DB | phase 2 delayed by about 20 ns | low, high | low, high |
+| C1, C1B, C2, C2B | early phases | running | low, high, low, high |
+| LCLK | early phase 1 | running | low |
+| LAT | not P1E | low (precharge) | low (precharge) |
+| RST, RSTB | low, high | high, low | high, low |
+
+## Power-down release
+
+The gate latch opens only while CLK is low. When PD falls while CLK is high, EN stays low until
+CLK falls, phi2 starts then, and the first phi1 and LCLK edge come with the next full CLK high.
+The wake sequencer therefore counts whole clock periods from its first edge on. PD rising clears
+EN and stops C1 and LCLK within 1.7 ns, and C2 through its own PD input.
+
+## Parked phases during HOLD
+
+While HOLD is high the phases rest in the sampling phase: P1 and P1E are high, P2 and P2D low,
+and P2E high, so the summer top plates are tied to the ladder centre tap, the DAC pair short and
+the Cs1 input switches are closed, and no plate floats. LAT is held low because P1E is high.
+The core keeps running, so C1, C2 and LCLK go on and the wake sequencer can count. The logic
+releases HOLD a few ns after LCLK rises, inside phi1 and after C1 has risen, so P1 and P1E do
+not move. P2E falls at once, and the phi1 then ends normally: P1E falls, LAT rises and P1 falls
+about 3 ns later. HOLD is also high in power-down, since PD resets the logic, so the phases rest
+in the same state there.
+
+Note that HOLD must not fall between a CLK rise and the rise of C1, because P1E and LAT would
+then pulse once. The logic clocks HOLD from LCLK, which rises with C1.
 
 ## Phase loads
 
@@ -69,21 +99,47 @@ If a switch size changes in one of those cells, update the table and the loads i
 
 ## Results
 
-The figures below come from benches/clkgen.sp on the schematic, 4 MHz, with the loads above
-(`signoff sim signoff/sakmod.toml clkgen --corner CORNER`). Gaps are taken at 10% of the supply,
-delays at 50%.
+The figures below come from benches/clkgen.sp on the schematic, 4 MHz, with the loads above.
+The corners were run with `signoff sim signoff/sakmod.toml clkgen --corner CORNER`, and the
+crossings with `tclsh scripts/crossing.tcl build/signoff/sakmod.sim.clkgen/spec/clkgen/tt
+CROSSING` from the tt run. Gaps are taken at 10% of the supply, delays at 50%. The slow corner
+is already slow, cold and low, so slow_cold_low repeats it.
 
-| figure | tt | slow | fast |
-|---|---|---|---|
-| nonoverlap_ns | 2.23 | 3.33 | 1.59 |
-| phi2d_gap_ns | 2.41 | 3.68 | 1.66 |
-| phi2d_delay_ns | 19.2 | 25.1 | 15.3 |
-| lat_after_p1e_ns | 0.21 | 0.34 | 0.14 |
-| p1e_lead_ns | 2.56 | 3.80 | 2.04 |
-| p2e_lead_ns | 2.44 | 3.64 | 1.89 |
-| power_clk_uw | 10.0 | 7.6 | 14.6 |
-| idd_pd_na | | | 202 |
+| figure | tt | slow | fast | fast_hot_low | ss_bcs | ff_wcs |
+|---|---|---|---|---|---|---|
+| nonoverlap_ns | 2.27 | 3.08 | 1.92 | 1.82 | 2.31 | 2.67 |
+| phi2d_gap_ns | 2.60 | 3.98 | 1.93 | 2.16 | 2.94 | 2.71 |
+| phi2d_delay_ns | 20.0 | 27.4 | 15.5 | 16.4 | 20.9 | 20.2 |
+| lat_after_p1e_ns | 0.13 | 0.21 | 0.09 | 0.12 | 0.21 | 0.09 |
+| p1e_lead_ns | 3.05 | 4.28 | 2.39 | 2.59 | 3.20 | 3.26 |
+| p2e_lead_ns | 3.10 | 4.32 | 2.46 | 2.67 | 3.24 | 3.34 |
+| lat_before_p1_end_ns | 2.92 | 4.08 | 2.30 | 2.47 | 3.00 | 3.17 |
+| power_clk_uw | 8.48 | 5.81 | 15.4 | 7.77 | 5.59 | 18.4 |
+| idd_pd_na | 2.0 | 0.36 | 101 | 84 | 0.36 | 101 |
+| release_to_clk_ns | 230 | 230 | 230 | 230 | 230 | 230 |
+| release_to_lclk_ns | 236.7 | 239.7 | 235.2 | 235.7 | 237.5 | 236.8 |
+| release_to_p1_ns | 237.2 | 240.5 | 235.5 | 236.2 | 238.3 | 237.2 |
+| second_release_to_lclk_ns | 236.7 | 239.7 | 235.2 | 235.7 | 237.6 | 236.8 |
+| pd_gate_ns | 1.06 | 1.68 | 0.64 | 1.00 | 1.68 | 0.64 |
+| parked_edges | 0 | 0 | 0 | 0 | 0 | 0 |
+| park_rail_mv | 0.50 | 0.54 | 1.41 | 1.43 | 0.54 | 1.30 |
+| hold_lclk_edges | 4 | 4 | 4 | 4 | 4 | 4 |
+| hold_c2_edges | 4 | 4 | 4 | 4 | 4 | 4 |
+| hold_to_p2e_ns | 0.33 | 0.59 | 0.20 | 0.32 | 0.59 | 0.20 |
+
+The testbench releases PD at 2.02 us, 20 ns into a CLK high, so release_to_clk_ns is the wait for
+the next clock edge, and release_to_lclk_ns must exceed it. It releases HOLD 20 ns after the clock
+edge at 3.0 us (10 to 15 ns after LCLK), and a second power-down from 4.30 us to 4.52 us, with
+HOLD released together with PD, shows the gate on P1 itself (release_to_p1_ns). parked_edges
+counts the edges of P1, P1E, P2, P2E, P2D and LAT from 0.1 us to the HOLD release, through
+power-down and HOLD, and park_rail_mv is the largest distance of one of them from its rail there.
+hold_lclk_edges and hold_c2_edges count the clock edges during HOLD (four are expected).
+
+For comparison, the first version gave on this testbench at tt a release_to_lclk_ns of 0.62
+(the short edge), 10 parked edges and a park_rail_mv of 1209, since its phases were low in HOLD.
+Its non-overlap was 2.23, 3.33 and 1.59 ns at tt, slow and fast, its phi2d gap 2.41, 3.68 and
+1.66 ns, and its supply power 10.0, 7.6 and 14.6 uW.
 
 The supply power includes charging the phase loads. At 1 MHz it scales to about a quarter.
-idd_pd_na is the supply current in power-down with the bench clock running, taken only at the fast
-corner (ff, 1.32 V, 85 C), where it bears on the power-down limit.
+idd_pd_na is the supply current in power-down with the bench clock running, and it bears on the
+power-down limit at the fast corner (ff, 1.32 V, 85 C).
