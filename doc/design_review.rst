@@ -21,7 +21,7 @@ Severity is *blocks* (a row cannot be met without the fix) or *risk* (a row can 
        and the plates were released at a resistive divide.
      - blocks power_4mhz
      - phi2d rises about 20 ns after phi2 and falls with it; DAC drivers break before make.
-     - ``clkgen`` bench prints ``phi2d_gap_ns``: 1.66 ns at fast, 2.41 ns at tt, 3.68 ns at slow; ``power``
+     - ``clkgen`` bench prints ``phi2d_gap_ns``: 1.93 ns at fast, 2.60 ns at tt, 3.98 ns at slow; ``power``
        bench prints ``reference_current_ua``.
    * - R2
      - Cs1 transferred on phi2 and the DAC 20 ns later, so OTA1 first integrated the input alone and at
@@ -88,9 +88,10 @@ Severity is *blocks* (a row cannot be met without the fix) or *risk* (a row can 
        low for 20 ns after the supply ramp and then high for 2 us. The wake sequencer counts 7 clock
        edges at 1 MHz and 25 at 4 MHz, since the first edge can come at any time within a period.
      - ``dwa`` bench prints ``reset_unknowns`` from an Icarus reset test with therm unknown (0); ``wake``
-       bench prints ``phi1_after_release_us`` (6 us or more) and ``reset_width_us``. At 4 MHz the first phi1
-       came after 5.91 us, because a release during a high clock makes a runt edge that is counted; this
-       is open (doc/notes/wake-runt-edge.md, listed in signoff/pending).
+       bench prints ``phi1_after_release_us`` (6 us or more) and ``reset_width_us``. A release during a
+       high clock once made a runt edge that was counted (5.91 us at 4 MHz); the clock generator now
+       passes CLK only from the next full high, and the reset is 6.16 us at tt, 4 MHz
+       (doc/notes/wake-runt-edge.md).
    * - R10
      - The CI run did not fit: a loop run was about 18 minutes and faults on loop rows would rerun it at
        every corner.

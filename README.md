@@ -51,9 +51,9 @@ Figures of the blocks on their own benches, from `signoff sim` runs on the schem
 | figure | result | run |
 |---|---|---|
 | OTA1 loaded gain | 42 to 45 dB | stability bench, every corner and mode |
-| phi1 to phi2 non-overlap | 1.59 ns (fast) to 3.33 ns (slow) | `signoff sim signoff/sakmod.toml clkgen --corner C` |
-| phi2d fall to phi1 rise | 1.66 ns (fast) to 3.68 ns (slow) | same |
-| phi2d delay after phi2 | 15.3 ns (fast) to 25.1 ns (slow) | same |
+| phi1 to phi2 non-overlap | 1.92 ns (fast) to 3.08 ns (slow) | `signoff sim signoff/sakmod.toml clkgen --corner C` |
+| phi2d fall to phi1 rise | 1.93 ns (fast) to 3.98 ns (slow) | same |
+| phi2d delay after phi2 | 15.5 ns (fast) to 27.4 ns (slow) | same |
 | quantizer thresholds, largest error | 47.6 mV at u (0.17 LSB) | `signoff sim signoff/sakmod.toml thresholds --corner slow` |
 | summer attenuation g | 0.12 | thresholds bench, tt |
 
@@ -71,8 +71,9 @@ Figures of the blocks on their own benches, from `signoff sim` runs on the schem
 
 DOUT changes a few ns after CLK rises and is stable when CLK falls. After PD falls the integrators are
 held in reset until the 7th logic clock edge at 1 MHz or the 25th at 4 MHz, about 6 us, and the first
-conversion follows. Note that a release while CLK is high makes one short edge that is counted, so the
-reset can be one clock shorter (5.9 us at 4 MHz); this is open.
+conversion follows. The clock generator counts from the first full CLK high after the release, so the
+reset lasts at least 6 us. During the reset the phases rest in phi1, with the summer top plates at
+the ladder centre tap.
 A code k stands for the level (2k - 7)/7 of full scale; the decimation filter that follows takes
 their sinc2-weighted mean.
 
