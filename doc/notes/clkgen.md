@@ -18,8 +18,8 @@ The gates that sense these ramps are ratioed on purpose. In the NAND3 the F2B pm
 each nmos of the stack, so C1B falls only when F2B comes near VDD - |Vtp|. In the NOR3 the F1
 nmos is strong against the pmos stack, so C2 rises only when F1 drops near Vtn. Both trip points
 move later on the ramp at the fast corner, where the gates are fastest, and earlier at the slow
-corner. The two effects offset each other, so the non-overlap moves by a factor of 1.6 over the
-corners, where gates with centred trip points gave a factor of 2.7 (see the note on the
+corner. The two effects offset each other, so the non-overlap moves by a factor of 1.7 over the
+corners and crossings, where gates with centred trip points gave a factor of 2.8 (see the note on the
 non-overlap spread).
 
 C1 and C2 are the early phases. P1E and P2E are C1 or HOLD and C2 or HOLD, each a NOR2 with an
@@ -30,12 +30,14 @@ NOR2 of L2B and HOLD, so P1 and P2 rise with their early phase and fall about 3 
 P2D is the AND of P2 and D2, a copy of P2 delayed by 257 kohm and 100 fF. It rises about 20 ns
 after P2 and falls with P2, from one delay, so it is the same at 1 MHz and 4 MHz. The NAND2 that
 senses D2 has 0.5u/0.5u devices on D2 to keep its crossover current small on the slow ramp, so
-P2DB falls over about 6 ns. This only delays the pmos half of the INT1 bottom-plate short, whose
-nmos half follows P2D within about 1.3 ns.
+P2DB falls over about 7 ns (10% to 90%). This only delays the pmos half of the INT1 bottom-plate
+short. P2D, which drives its nmos half and the DAC enables, rises in about 1.3 ns.
 
 LAT is a NOR2 of P1E and PD. It rises once P1E has fallen, stays high through phi2 and falls as
 the next phi1 starts, as in the first version. LCLK is a copy of C1, so the logic registers take
-phi1 rising. RST follows HOLD and RSTB is its complement.
+phi1 rising. RST follows HOLD and RSTB is its complement. Unlike the first version, RST is also
+high in power-down, which ties the integrator virtual grounds to the OTA outputs (pulled to VSS
+there) instead of leaving them floating.
 
 | output | normal operation | HOLD high | PD high (HOLD high) |
 |---|---|---|---|
@@ -139,6 +141,16 @@ For comparison, the first version gave on this testbench at tt a release_to_lclk
 (the short edge), 10 parked edges and a park_rail_mv of 1209, since its phases were low in HOLD.
 Its non-overlap was 2.23, 3.33 and 1.59 ns at tt, slow and fast, its phi2d gap 2.41, 3.68 and
 1.66 ns, and its supply power 10.0, 7.6 and 14.6 uW.
+
+The whole-circuit wake deck at tt, 4 MHz (14 us of simulated time) took 377 s of CPU and 18819
+time points with this generator, and 733 s and 29600 time points with the first generator in its
+place. Both ran the deck that
+`signoff sim signoff/sakmod.toml wake --corner tt --at fast=1` writes, with ngspice and
+`rusage all`, outside CI.
+
+With the phases parked in power-down, the whole-circuit power-down bench gives 1.39 uA at fast,
+0.045 uA at tt and 0.005 uA at slow (`signoff sim signoff/sakmod.toml powerdown --corner CORNER`,
+outside CI). Its operating point at slow, which had failed with the first generator, converges.
 
 The supply power includes charging the phase loads. At 1 MHz it scales to about a quarter.
 idd_pd_na is the supply current in power-down with the bench clock running, and it bears on the
