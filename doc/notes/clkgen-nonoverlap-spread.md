@@ -20,7 +20,8 @@ one on the other side.
 ## Fix
 
 The sensing gates are ratioed so that their trip point moves the other way. The NAND3 on F2B has
-a pmos as wide as each nmos of its stack, so it trips near VDD - |Vtp|. The NOR3 on F1 has a
+a pmos as wide as each nmos of its stack, so it trips late on the rising ramp, once that pmos
+is nearly off. The NOR3 on F1 has a
 strong nmos, so it trips near Vtn. The inverter that drives P1 and the NOR2 that drives P2 have
 wide nmos devices on their RC node. L1B is cleared by C1 instead of P1E, which takes two stages
 out of the phi1 path. The non-overlap is now 1.92, 2.27 and 3.08 ns at fast, tt and slow, and

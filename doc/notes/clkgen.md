@@ -15,12 +15,12 @@ to F1 through 111 kohm and 41 fF, C2B to F2B through 123 kohm and 41 fF), and it
 non-overlap time.
 
 The gates that sense these ramps are ratioed on purpose. In the NAND3 the F2B pmos is as wide as
-each nmos of the stack, so C1B falls only when F2B comes near VDD - |Vtp|. In the NOR3 the F1
-nmos is strong against the pmos stack, so C2 rises only when F1 drops near Vtn. Both trip points
-move later on the ramp at the fast corner, where the gates are fastest, and earlier at the slow
-corner. The two effects offset each other, so the non-overlap moves by a factor of 1.7 over the
-corners and crossings, where gates with centred trip points gave a factor of 2.8 (see the note on the
-non-overlap spread).
+each nmos of the stack, so C1B falls late on the rising F2B ramp, once that pmos is nearly off.
+In the NOR3 the F1 nmos is strong against the pmos stack, so C2 rises only when F1 drops near
+Vtn. Both trip points move later on the ramp at the fast corner, where the gates are fastest, and
+earlier at the slow corner. The two effects offset each other, so the non-overlap moves by a
+factor of 1.7 over the corners and crossings, where gates with centred trip points gave a factor
+of 2.8 (see the note on the non-overlap spread).
 
 C1 and C2 are the early phases. P1E and P2E are C1 or HOLD and C2 or HOLD, each a NOR2 with an
 inverter. The late phases come from a lead RC (59 kohm, 41 fF) that charges from P1EB or C2B and
