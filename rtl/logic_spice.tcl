@@ -44,34 +44,48 @@ proc cell_pins {spice} {
 
 proc cosim {library stdcell} {
     global ports inputs outputs
+    set buffered_in {}
     set digital_in {}
     set digital_out {}
     set analog_out {}
+    set driven_out {}
     foreach name $inputs {
+        lappend buffered_in [string tolower $name]_b
         lappend digital_in [string tolower $name]_d
     }
     foreach name $outputs {
         lappend digital_out [string tolower $name]_d
         lappend analog_out [string tolower $name]_a
+        lappend driven_out [string tolower $name]_g
     }
 
     lappend lines "* sakmod_logic through d_cosim (Verilator)"
     lappend lines ".include $stdcell"
     lappend lines ""
     lappend lines ".subckt sakmod_logic $ports"
-    # One threshold at VDD/2: a gap between in_low and in_high lets the bridge pass an
-    # unknown state, which stopped a loop run with a timestep too small.
+    lappend lines ""
+    lappend lines "* kit buffers take the analog inputs"
+    foreach name $inputs node $buffered_in {
+        lappend lines "xin_[string tolower $name] $node $name VDD VSS sg13g2_buf_1"
+    }
+    lappend lines ""
+    lappend lines "* bridges and the logic"
+    # The kit buffers switch at their own levels and give full swing, so one threshold at VDD/2
+    # on their outputs passes no unknown state.
     lappend lines ".model sakmod_logic_in adc_bridge in_low={vdd/2} in_high={vdd/2}"
     lappend lines ".model sakmod_logic_rtl d_cosim simulation=\"$library\""
     lappend lines ".model sakmod_logic_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}"
-    lappend lines "ain \[$inputs\] \[$digital_in\] sakmod_logic_in"
+    lappend lines "ain \[$buffered_in\] \[$digital_in\] sakmod_logic_in"
     lappend lines "artl \[$digital_in\] \[$digital_out\] sakmod_logic_rtl"
     lappend lines "aout \[$digital_out\] \[$analog_out\] sakmod_logic_out"
     lappend lines ""
     lappend lines "* kit buffers drive the analog side"
-    foreach name $outputs node $analog_out {
+    # The bridge ramps reach the buffer gates through 2 kohm, about a kit cell's output
+    # resistance, so no ideal ramp drives a capacitive node.
+    foreach name $outputs node $analog_out gate $driven_out {
         set cell [expr {$name eq "HOLD" ? "sg13g2_buf_2" : "sg13g2_buf_1"}]
-        lappend lines "xbuf_[string tolower $name] $name $node VDD VSS $cell"
+        lappend lines "rbuf_[string tolower $name] $node $gate 2k"
+        lappend lines "xbuf_[string tolower $name] $name $gate VDD VSS $cell"
     }
     lappend lines ".ends sakmod_logic"
     return [join $lines "\n"]
