@@ -60,6 +60,9 @@ cd2 d2 0 5f
 
 .control
 set num_threads=1
+* The d_cosim logic makes ngspice drop trtol to 1 for the whole circuit; xtrtol puts back the
+* usual 7, which halves the run time. The analog blocks need no tighter truncation control.
+set xtrtol=7
 save v(clk) v(xdut.hold) v(d0) v(d1) v(d2) v(inp) v(inn) v(xdut.v1p) v(xdut.v1n) v(xdut.vcmo)
 + v(xdut.t0) v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4) v(xdut.t5) v(xdut.t6)
 run

@@ -1,12 +1,13 @@
-* sakmod wake: power-down release to settled bias and the first phi1
+* sakmod wake: power-down release to settled bias and the first conversion
 .include $ROOT/spice/sakmod.spice
 .include $ROOT/spice/sakmod_int1.spice
 .include $ROOT/spice/sakmod_int2.spice
 .include $ROOT/spice/sakmod_quantizer.spice
 .include $ROOT/build/logic/sakmod_logic_cosim.spice
 
+* release a quarter period after a clock rise, so CLK is high in both modes
 .param period = {1u / (1 + 3 * fast)}
-.param release = 2.22u
+.param release = {period / 2 + ceil((2.2u - period / 2) / period) * period + period / 4}
 .param stop = {release + 14u}
 .param cm = 0.5
 .param x0 = 0.08
@@ -52,12 +53,17 @@ vhalf half 0 {vdd / 2}
 
 .control
 set num_threads=1
-save v(xdut.p1) v(xdut.rst) i(vprobe) v(time_release) v(time_stop) v(time_period) v(half)
+save v(clk) v(xdut.p1) v(xdut.p2) v(xdut.rst) v(xdut.hold) i(vprobe) v(time_release) v(time_stop)
++ v(time_period) v(half) v(xdut.xquant.sp) v(xdut.xquant.sn) v(xdut.xquant.r3)
 run
-let release = v(time_release)[0] + 1n
+let release = v(time_release)[0] + 0.5n
 let tend = v(time_stop)[0]
 let tfrom = tend - 2u
 let threshold = v(half)[0]
+
+* check that the release falls while CLK is high
+meas tran clk_at_release find v(clk) at=release
+let clk_high = clk_at_release / (2 * threshold)
 
 * final bias current, then the end of the last clock period whose mean was outside 2% of it
 meas tran ifinal avg i(vprobe) from=tfrom to=tend
@@ -73,23 +79,38 @@ while tstart + tcycle <= tend
   let tstart = tnext
 end
 
-* first phi1 and the end of the integrator reset
-meas tran tphi1 when v(xdut.p1)=threshold rise=1 from=release
+* end of the integrator reset: the first conversion phase, then its phi2
 meas tran trst when v(xdut.rst)=threshold fall=1 from=release
-let phi1 = (tphi1 - release) * 1e6
-let bias = (tbias - release) * 1e6
+meas tran thold when v(xdut.hold)=threshold fall=1 from=release
+meas tran tphi2 when v(xdut.p2)=threshold rise=1 from=trst
+
+* summer top plates against the centre tap as the reset ends
+meas tran sp_release find v(xdut.xquant.sp) at=trst
+meas tran sn_release find v(xdut.xquant.sn) at=trst
+meas tran tap_release find v(xdut.xquant.r3) at=trst
+let summer_mv = ((sp_release + sn_release) / 2 - tap_release) * 1000
+let summer_diff_mv = (sp_release - sn_release) * 1000
+
 let reset = (trst - release) * 1e6
-let wake = (phi1 + bias + abs(phi1 - bias)) / 2
+let phi1 = (thold - release) * 1e6
+let phi2 = (tphi2 - release) * 1e6
+let bias = (tbias - release) * 1e6
+let wake = (phi2 + bias + abs(phi2 - bias)) / 2
 let current = ifinal * 1e6
+
 * print figures only when the run reached its end
 let reached = time[length(time) - 1]
 if reached < tend - 1n
   echo "Error: the transient stopped at $&reached s, before its end"
 else
+  echo "clk_high_at_release = $&clk_high"
   echo "bias_current_ua = $&current"
   echo "bias_settle_us = $&bias"
   echo "phi1_after_release_us = $&phi1"
   echo "reset_width_us = $&reset"
+  echo "first_phi2_us = $&phi2"
+  echo "summer_cm_to_tap_mv = $&summer_mv"
+  echo "summer_diff_mv = $&summer_diff_mv"
   echo "wake_us = $&wake"
 end
 .endc
