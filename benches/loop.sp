@@ -8,7 +8,7 @@
 * timing: the wake sequencer releases the loop on the 7th (25th) clock after PD falls
 .param period = {1u / (1 + 3 * fast)}
 .param wake = {7 + 18 * fast}
-.param release = 2.22u
+.param release = 1.1u
 .param first = {period / 2 + ceil((release - period / 2) / period) * period}
 .param start = {first + (wake - 1) * period}
 .param switch1 = {start + 150.75 * period}
@@ -21,21 +21,21 @@
 .param x2 = 0.62
 .param cm = 0.5
 
-* supply, ramped: the run starts from zero (uic), and so do the reference and input
-vdd vdd 0 pwl(0 0 1n 0 200n {vdd})
+* supply, reference and input settled; the run starts from the power-down operating point
+vdd vdd 0 {vdd}
 vss vss 0 0
 
 * reference, 50 ohm each
-vrefp refp_source 0 pwl(0 0 1n 0 200n {cm + vref / 2})
+vrefp refp_source 0 {cm + vref / 2}
 rrefp refp_source vrefp 50
-vrefn refn_source 0 pwl(0 0 1n 0 200n {cm - vref / 2})
+vrefn refn_source 0 {cm - vref / 2}
 rrefn refn_source vrefn 50
 
 * input, 50 ohm each side, 10 ns steps mid-phi2
-vinp inp_source 0 pwl(0 0 1n 0 200n {cm + x0 * vref / 2} {switch1} {cm + x0 * vref / 2} {switch1 + 10n} {cm + x1 * vref / 2}
+vinp inp_source 0 pwl(0 {cm + x0 * vref / 2} {switch1} {cm + x0 * vref / 2} {switch1 + 10n} {cm + x1 * vref / 2}
 + {switch2} {cm + x1 * vref / 2} {switch2 + 10n} {cm + x2 * vref / 2})
 rinp inp_source inp 50
-vinn inn_source 0 pwl(0 0 1n 0 200n {cm - x0 * vref / 2} {switch1} {cm - x0 * vref / 2} {switch1 + 10n} {cm - x1 * vref / 2}
+vinn inn_source 0 pwl(0 {cm - x0 * vref / 2} {switch1} {cm - x0 * vref / 2} {switch1 + 10n} {cm - x1 * vref / 2}
 + {switch2} {cm - x1 * vref / 2} {switch2 + 10n} {cm - x2 * vref / 2})
 rinn inn_source inn 50
 
@@ -43,8 +43,8 @@ rinn inn_source inn 50
 vclk clk_source 0 pulse(0 {vdd} {period / 2} 1n 1n {period / 2 - 1n} {period})
 rclk clk_source clk 50
 
-* PD low until 20 ns after the supply ramp, high for 2 us, then low
-vpd pd_source 0 pwl(0 0 220n 0 221n {vdd} {release} {vdd} {release + 1n} 0)
+* PD high from the start, released while CLK is low
+vpd pd_source 0 pwl(0 {vdd} {release} {vdd} {release + 1n} 0)
 rpd pd_source pd 50
 vfast fast_source 0 {fast * vdd}
 rfast fast_source fast 50
@@ -55,8 +55,8 @@ cd0 d0 0 5f
 cd1 d1 0 5f
 cd2 d2 0 5f
 
-* start from zero with a supply ramp (no operating point of the switched-capacitor nodes)
-.tran {period / 20} {stop} uic
+* In power-down the phases rest in phi1 and no plate floats, so the operating point exists.
+.tran {period / 20} {stop}
 
 .control
 set num_threads=1

@@ -7,27 +7,27 @@
 
 * release a quarter period after a clock rise, so CLK is high in both modes
 .param period = {1u / (1 + 3 * fast)}
-.param release = {period / 2 + ceil((2.2u - period / 2) / period) * period + period / 4}
+.param release = {period / 2 + ceil((1.2u - period / 2) / period) * period + period / 4}
 .param stop = {release + 14u}
 .param cm = 0.5
 .param x0 = 0.08
 
-* supply, reference and input (50 ohm each), ramped together from zero
-vdd vdd 0 pwl(0 0 1n 0 200n {vdd})
+* supply, reference and input (50 ohm each), settled; the run starts from the power-down operating point
+vdd vdd 0 {vdd}
 vss vss 0 0
-vrefp refp_source 0 pwl(0 0 1n 0 200n {cm + vref / 2})
+vrefp refp_source 0 {cm + vref / 2}
 rrefp refp_source vrefp 50
-vrefn refn_source 0 pwl(0 0 1n 0 200n {cm - vref / 2})
+vrefn refn_source 0 {cm - vref / 2}
 rrefn refn_source vrefn 50
-vinp inp_source 0 pwl(0 0 1n 0 200n {cm + x0 * vref / 2})
+vinp inp_source 0 {cm + x0 * vref / 2}
 rinp inp_source inp 50
-vinn inn_source 0 pwl(0 0 1n 0 200n {cm - x0 * vref / 2})
+vinn inn_source 0 {cm - x0 * vref / 2}
 rinn inn_source inn 50
 
 * clock and control
 vclk clk_source 0 pulse(0 {vdd} {period / 2} 1n 1n {period / 2 - 1n} {period})
 rclk clk_source clk 50
-vpd pd_source 0 pwl(0 0 220n 0 221n {vdd} {release} {vdd} {release + 1n} 0)
+vpd pd_source 0 pwl(0 {vdd} {release} {vdd} {release + 1n} 0)
 rpd pd_source pd 50
 vfast fast_source 0 {fast * vdd}
 rfast fast_source fast 50
@@ -48,8 +48,8 @@ vtime_stop time_stop 0 {stop}
 vtime_period time_period 0 {period}
 vhalf half 0 {vdd / 2}
 
-* start from zero with a supply ramp (no operating point of the switched-capacitor nodes)
-.tran {period / 20} {stop} uic
+* In power-down the phases rest in phi1 and no plate floats, so the operating point exists.
+.tran {period / 20} {stop}
 
 .control
 set num_threads=1
