@@ -1,0 +1,67 @@
+# Whole-circuit runs stop at switching edges
+
+## What failed
+
+Every whole-circuit transient could stop with "Timestep too small ... cause unrecorded" (or "trouble
+with node vrefp"). A rerun of the same deck stops at the same instant. Options only moved the stop
+(see the note "Loop runs stop at phi2d" and the toolnotes section on whole-circuit transients).
+Before this fix, on the loop bench at tt:
+
+| deck | stop |
+|---|---|
+| 4 MHz, xtrtol 7, logic bridges straight onto the kit buffers (`signoff sim ... loop --corner tt --at fast=1`) | 30.02 us, 27 ns after a CLK fall |
+| the same deck with kit buffers on the logic inputs and 2 kohm after each output bridge | 26.77 us, 25 ns after a CLK fall ("trouble with node vrefp") |
+| 1 MHz, same deck, from the supply ramp | 79 ns, inside the supply ramp |
+| 1 MHz, from the power-down operating point | 96.02 us, 18 ns after a CLK fall |
+| slow, 4 MHz (`signoff sim ... loop --corner slow --at fast=1`) | 9.53 us ("trouble with node vrefp") |
+
+## Cause
+
+The kit's MOS model is PSP103, compiled by OpenVAF and loaded through ngspice's OSDI interface. This
+model has no voltage limiting, unlike SPICE's own MOS models, so a Newton iterate is not held near the
+last solution. ngspice's OSDI load evaluates every device at the previous Newton iterate, and after a
+failed step the retry at one eighth of the step starts from the iterate that failed.
+
+When one step of a few nanoseconds crosses a fast internal edge, the first Newton iterates on the small
+nodes of that edge overshoot. Once an iterate runs to hundreds of volts, the model's exponentials
+overflow, the retry starts from that state, and every retry fails down to the smallest step, so the
+solver names no node or only the first free node (vrefp).
+
+This was found with the kit's PSP103 Verilog-A recompiled outside the repository with a strobe that
+prints every device whose terminal voltages exceed 5 V in an iterate (a diagnostic build, never used
+for a figure). In the 26.77 us run above, 1030 time points had such an iterate, and most recovered:
+
+| block | time points whose first overshoot lay there |
+|---|---|
+| comparator 6 (self-timed DONE chain, NOR3 latch) | 296 |
+| DAC (middle nodes of the series switch stacks, P2D enable) | 240 |
+| summer | 111 |
+| kit buffer on LCLK at the logic input | 65 |
+| other comparators | 202 |
+
+The fatal cascade started in the DAC, 27 ns after the CLK fall where P2D rises: the enable inverter
+and the enable switches of all seven elements reached 5 to 20 V in the first iterate, and the next
+iterate put 322 V on the HOLD buffer. The large cascades that recovered (2047 strobes at 12.78 us,
+1786 at 21.52 us, 1765 at 26.28 us) all lay 24 to 27 ns after a CLK fall, at P2D as well. The 1 MHz
+run stopped at P2D too. In the supply ramp the comparators' self-timed gates and the logic input
+buffers ran away while every device was still below threshold (iterates of 1e13 V).
+
+## Fix
+
+The circuit and the benches were changed so that no small node swings within one step of a quiet
+stretch:
+
+- The DAC plate switches are single devices, each gated by a static NAND or NOR of its select line and
+  P2D, with no series stack and no floating middle node (see the DAC guide).
+- The comparator has 26 devices instead of 60. Its self-timed DONE chain is gone: the latch clock from
+  the clock generator falls at the P2D rise, while P2E still holds the summer at reset, so the
+  comparators return to precharge in the same state as before.
+- The loop and wake benches start from the power-down operating point instead of a supply ramp. In
+  power-down the phases rest in phi1 and no plate floats, so the operating point exists at every
+  corner, and no run passes through a ramp where every device is below threshold.
+- The logic's inputs pass through kit buffers, so the bridge sees full-swing edges, and each output
+  bridge drives its kit buffer through 2 kohm, so no ideal ramp meets a gate.
+
+## Runs
+
+(filled in from the runs of the fixed circuit)
