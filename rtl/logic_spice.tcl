@@ -82,10 +82,15 @@ proc cosim {library stdcell} {
     lappend lines "* kit buffers drive the analog side"
     # The bridge ramps reach the buffer gates through 2 kohm, about a kit cell's output
     # resistance, so no ideal ramp drives a capacitive node.
+    # HOLD also takes PD through a kit OR2: at the operating point the d_cosim outputs still read 0,
+    # and the phases must rest parked there as they do behind the reset standard-cell logic.
     foreach name $outputs node $analog_out gate $driven_out {
-        set cell [expr {$name eq "HOLD" ? "sg13g2_buf_2" : "sg13g2_buf_1"}]
         lappend lines "rbuf_[string tolower $name] $node $gate 2k"
-        lappend lines "xbuf_[string tolower $name] $name $gate VDD VSS $cell"
+        if {$name eq "HOLD"} {
+            lappend lines "xbuf_hold HOLD $gate pd_b VDD VSS sg13g2_or2_2"
+        } else {
+            lappend lines "xbuf_[string tolower $name] $name $gate VDD VSS sg13g2_buf_1"
+        }
     }
     lappend lines ".ends sakmod_logic"
     return [join $lines "\n"]
