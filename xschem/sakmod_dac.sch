@@ -25,9 +25,10 @@ holds it low, so the gate net is always
 driven. 0.3u/0.6u TGs drive about 3 fF} 230 -40 0 0 0.25 0.25 {}
 T {gate inverters, one
 1u pmos gate each} 560 840 0 0 0.25 0.25 {}
-T {plate switches: 1u pmos to VREFP, 0.5u nmos to VREFN, the
-on-resistance of the former 2u + 2u and 1u + 1u series pairs.
-150 fF settles to 1e-5 in about 8 ns at slow} 1080 -40 0 0 0.25 0.25 {}
+T {plate switches: 1u pmos to VREFP, as strong as the former
+2u + 2u series pair. The nmos to VREFN is 0.75u because a
+single 0.5u device settled slower than the 1u + 1u pair.
+Every plate is within 1 mV 5 ns after P2D at slow} 1080 -60 0 0 0.25 0.25 {}
 T {pair short in phi1, long TG
 for mid-rail at 1.08 V} 1040 700 0 0 0.25 0.25 {}
 T {P2D buffer, so the 14 gate muxes load the
@@ -685,9 +686,9 @@ C {lab_wire.sym} 730 550 0 0 {name=l49 lab=LOB0}
 C {lab_pin.sym} 940 60 0 0 {name=l50 lab=VREFP}
 C {lab_pin.sym} 940 640 0 0 {name=l51 lab=VREFN}
 C {sg13g2_pr/sg13_lv_pmos.sym} 980 160 0 0 {name=MPH0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 980 540 0 0 {name=MPL0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 980 540 0 0 {name=MPL0 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1440 160 0 1 {name=MNH0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 540 0 1 {name=MNL0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 540 0 1 {name=MNL0 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 960 160 0 0 {name=l52 lab=HIB0}
 C {lab_pin.sym} 960 540 0 0 {name=l53 lab=LO0}
 C {lab_pin.sym} 1460 160 0 1 {name=l54 lab=LOB0}
@@ -750,9 +751,9 @@ C {lab_wire.sym} 2530 550 0 0 {name=l96 lab=LOB1}
 C {lab_pin.sym} 2740 60 0 0 {name=l97 lab=VREFP}
 C {lab_pin.sym} 2740 640 0 0 {name=l98 lab=VREFN}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2780 160 0 0 {name=MPH1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2780 540 0 0 {name=MPL1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2780 540 0 0 {name=MPL1 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3240 160 0 1 {name=MNH1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3240 540 0 1 {name=MNL1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3240 540 0 1 {name=MNL1 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2760 160 0 0 {name=l99 lab=HIB1}
 C {lab_pin.sym} 2760 540 0 0 {name=l100 lab=LO1}
 C {lab_pin.sym} 3260 160 0 1 {name=l101 lab=LOB1}
@@ -815,9 +816,9 @@ C {lab_wire.sym} 4330 550 0 0 {name=l143 lab=LOB2}
 C {lab_pin.sym} 4540 60 0 0 {name=l144 lab=VREFP}
 C {lab_pin.sym} 4540 640 0 0 {name=l145 lab=VREFN}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4580 160 0 0 {name=MPH2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4580 540 0 0 {name=MPL2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4580 540 0 0 {name=MPL2 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5040 160 0 1 {name=MNH2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5040 540 0 1 {name=MNL2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5040 540 0 1 {name=MNL2 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4560 160 0 0 {name=l146 lab=HIB2}
 C {lab_pin.sym} 4560 540 0 0 {name=l147 lab=LO2}
 C {lab_pin.sym} 5060 160 0 1 {name=l148 lab=LOB2}
@@ -880,9 +881,9 @@ C {lab_wire.sym} 730 1550 0 0 {name=l190 lab=LOB3}
 C {lab_pin.sym} 940 1060 0 0 {name=l191 lab=VREFP}
 C {lab_pin.sym} 940 1640 0 0 {name=l192 lab=VREFN}
 C {sg13g2_pr/sg13_lv_pmos.sym} 980 1160 0 0 {name=MPH3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 980 1540 0 0 {name=MPL3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 980 1540 0 0 {name=MPL3 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1440 1160 0 1 {name=MNH3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 1540 0 1 {name=MNL3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 1540 0 1 {name=MNL3 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 960 1160 0 0 {name=l193 lab=HIB3}
 C {lab_pin.sym} 960 1540 0 0 {name=l194 lab=LO3}
 C {lab_pin.sym} 1460 1160 0 1 {name=l195 lab=LOB3}
@@ -945,9 +946,9 @@ C {lab_wire.sym} 2530 1550 0 0 {name=l237 lab=LOB4}
 C {lab_pin.sym} 2740 1060 0 0 {name=l238 lab=VREFP}
 C {lab_pin.sym} 2740 1640 0 0 {name=l239 lab=VREFN}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2780 1160 0 0 {name=MPH4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2780 1540 0 0 {name=MPL4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2780 1540 0 0 {name=MPL4 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3240 1160 0 1 {name=MNH4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3240 1540 0 1 {name=MNL4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3240 1540 0 1 {name=MNL4 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2760 1160 0 0 {name=l240 lab=HIB4}
 C {lab_pin.sym} 2760 1540 0 0 {name=l241 lab=LO4}
 C {lab_pin.sym} 3260 1160 0 1 {name=l242 lab=LOB4}
@@ -1010,9 +1011,9 @@ C {lab_wire.sym} 4330 1550 0 0 {name=l284 lab=LOB5}
 C {lab_pin.sym} 4540 1060 0 0 {name=l285 lab=VREFP}
 C {lab_pin.sym} 4540 1640 0 0 {name=l286 lab=VREFN}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4580 1160 0 0 {name=MPH5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4580 1540 0 0 {name=MPL5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4580 1540 0 0 {name=MPL5 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5040 1160 0 1 {name=MNH5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5040 1540 0 1 {name=MNL5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5040 1540 0 1 {name=MNL5 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4560 1160 0 0 {name=l287 lab=HIB5}
 C {lab_pin.sym} 4560 1540 0 0 {name=l288 lab=LO5}
 C {lab_pin.sym} 5060 1160 0 1 {name=l289 lab=LOB5}
@@ -1075,9 +1076,9 @@ C {lab_wire.sym} 730 2550 0 0 {name=l331 lab=LOB6}
 C {lab_pin.sym} 940 2060 0 0 {name=l332 lab=VREFP}
 C {lab_pin.sym} 940 2640 0 0 {name=l333 lab=VREFN}
 C {sg13g2_pr/sg13_lv_pmos.sym} 980 2160 0 0 {name=MPH6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 980 2540 0 0 {name=MPL6 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 980 2540 0 0 {name=MPL6 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1440 2160 0 1 {name=MNH6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 2540 0 1 {name=MNL6 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 2540 0 1 {name=MNL6 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 960 2160 0 0 {name=l334 lab=HIB6}
 C {lab_pin.sym} 960 2540 0 0 {name=l335 lab=LO6}
 C {lab_pin.sym} 1460 2160 0 1 {name=l336 lab=LOB6}
