@@ -31,7 +31,7 @@ P2D is the AND of P2 and D2, a copy of P2 delayed by 257 kohm and 100 fF. It ris
 after P2 and falls with P2, from one delay, so it is the same at 1 MHz and 4 MHz. The NAND2 that
 senses D2 has 0.5u/0.5u devices on D2 to keep its crossover current small on the slow ramp, so
 P2DB falls over about 7 ns (10% to 90%). This only delays the pmos half of the INT1 bottom-plate
-short. P2D, which drives its nmos half and the DAC enables, rises in about 1.3 ns.
+short. P2D, which drives its nmos half and the DAC's P2D buffer, rises in about 1.3 ns.
 
 LAT is a NOR2 of P1E and PD. It rises once P1E has fallen, stays high through phi2 and falls as
 the next phi1 starts, as in the first version. LCLK is a copy of C1, so the logic registers take
@@ -89,7 +89,7 @@ wiring. benches/clkgen.sp loads every output with these values.
 | P2B | INT2 short pmos, summer short and x bottom reset pmos | 2.7 | 40 |
 | P2E | summer top-plate reset nmos | 0.6 | 15 |
 | P2EB | summer top-plate reset pmos | 0.9 | 20 |
-| P2D | INT1 bottom short nmos, DAC enable inverter and 14 enable nmos | 3.2 | 50 |
+| P2D | INT1 bottom short nmos, DAC P2D buffer inverter | 0.8 | 50 |
 | P2DB | INT1 bottom short pmos | 0.9 | 20 |
 | C1, C2 | 16 CMFB nmos of both OTAs each | 2.4 | 30 |
 | C1B, C2B | 16 CMFB pmos of both OTAs each | 4.8 | 55 |
