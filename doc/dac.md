@@ -38,9 +38,9 @@ stacked devices and so no internal node. The select inverter of each element giv
 inverter on HI and one on LO give HIB and LOB.
 
 S changes only while P2D is low. HI and LO are then both held low, so a select change never
-reaches a plate switch. When P2D falls, HI and LO follow within about 0.5 ns at slow, and the pmos
-switches open one inverter later. The pair short closes on P1, which comes at least 1.9 ns after
-P2D falls (fast corner), so the drivers break before the short makes.
+reaches a plate switch. When P2D falls, every plate switch is open 0.6 ns later at slow and 0.23 ns
+later at fast (HIB and LOB crossing half the supply). The pair short closes on P1, which comes
+1.9 ns (fast) to 4.0 ns (slow) after P2D falls, so the drivers break before the short makes.
 
 | phase | plate switches | pair short |
 |---|---|---|
@@ -64,8 +64,8 @@ is closed and every plate switch is open, as in ordinary phi1.
 
 ## Timing
 
-The figures below come from a hand-run deck of the DAC alone at the slow corner (ss, 1.08 V,
--40 C, wcs capacitors), schematic, with all 14 unit capacitors, the reference through 50 ohm,
+The figures below come from a hand-run deck of the DAC alone, outside the repository, at the
+slow corner (ss, 1.08 V, -40 C, wcs capacitors), schematic, with all 14 unit capacitors, the reference through 50 ohm,
 the top plates held at 0.3 V, P2D from a 50 ohm source with a 1.3 ns edge, and S0..S3 high. Times
 are from P2D crossing half the supply until the plate stays within 1 mV of its reference.
 
