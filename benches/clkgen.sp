@@ -38,7 +38,7 @@ cl_c1b C1B VSS 55f
 cl_c2 C2 VSS 30f
 cl_c2b C2B VSS 55f
 cl_lclk LCLK VSS 30f
-cl_lat LAT VSS 35f
+cl_lat LAT VSS 290f
 cl_rst RST VSS 20f
 cl_rstb RSTB VSS 20f
 
@@ -78,6 +78,12 @@ let phi2d_delay = (t_p2d_mid - t_p2_mid)*1e9
 let lat_after = (t_lat_rise - t_p1e_fall)*1e9
 let p1e_lead = (t_p1_mid - t_p1e_fall)*1e9
 let p2e_lead = (t_p2_midf - t_p2e_fall)*1e9
+
+* time the LAT fall against P2D and look for a LAT pulse between the P2D fall and phi1
+meas tran t_lat_fall when v(LAT)=$&mid_level fall=1 td=3.55u > /dev/null
+let lat_fall_after_p2d = (t_lat_fall - t_p2d_mid)*1e9
+meas tran lat_gap_max max v(LAT) from=$&t_p2d_fall to=$&t_p1_next > /dev/null
+let lat_gap_peak = lat_gap_max*1e3
 
 * average the supply power over three clocks and the power-down current with the clock running
 meas tran i_supply avg i(vdd) from=3.5u to=4.25u > /dev/null
@@ -143,6 +149,8 @@ echo "nonoverlap_ns = $&nonoverlap"
 echo "phi2d_gap_ns = $&phi2d_gap"
 echo "phi2d_delay_ns = $&phi2d_delay"
 echo "lat_after_p1e_ns = $&lat_after"
+echo "lat_fall_after_p2d_ns = $&lat_fall_after_p2d"
+echo "lat_gap_peak_mv = $&lat_gap_peak"
 echo "p1e_lead_ns = $&p1e_lead"
 echo "p2e_lead_ns = $&p2e_lead"
 echo "power_clk_uw = $&power"

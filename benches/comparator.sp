@@ -16,12 +16,13 @@ xcmp INP INN R6 R0 LAT PD Q VDD VSS sakmod_comparator
 cw_inp INP VSS 15f
 cw_inn INN VSS 15f
 
-* latch clock, 4 MHz through 50 ohm, evaluates from 100 ns on
-vlat lat_src 0 pulse(0 {vdd} 100n 1n 1n 124n 250n)
+* latch clock, 4 MHz through 50 ohm, evaluates from 100 ns on and falls about 20 ns into
+* phi2, as the clock generator makes it
+vlat lat_src 0 pulse(0 {vdd} 100n 1n 1n 24n 250n)
 rlat lat_src LAT 50
 
 * ladder design attenuation; the ideal R6 - R0 is 6/7 of it times VREF
-.param gdesign = 0.12
+.param gdesign = 0.1182
 .param ideal = {6/7*gdesign*vref}
 .param vcm = 0.5
 videal ideal 0 {ideal}
@@ -53,7 +54,8 @@ echo "comparator: centre tap at $&centre V"
 alterparam vcm = $&centre
 reset
 
-save v(ud) v(Q) v(LAT) v(ideal)
+save v(ud) v(Q) v(LAT) v(ideal) v(VDD) v(xcmp.DL)
+save @n.xcmp.xmip.nsg13_lv_nmos[vgt] @n.xcmp.xmin.nsg13_lv_nmos[vgt]
 tran 0.5n 9.35u
 
 * average the input over the last eight decisions
@@ -70,5 +72,15 @@ let ideal_level = v(ideal)[0]
 let offset = (threshold - ideal_level)*1e3
 echo "comparator: threshold $&threshold V, ideal $&ideal_level V"
 echo "offset_mv = $&offset"
+
+* overdrive of the signal pair at its common mode, when the first-stage drain crosses
+* mid-supply in the last decision
+let t_last = 100n + 36*250n
+let mid = v(VDD)[0]/2
+meas tran t_cross when v(xcmp.DL)=$&mid fall=1 td=$&t_last > /dev/null
+meas tran vgt_p find @n.xcmp.xmip.nsg13_lv_nmos[vgt] at=t_cross > /dev/null
+meas tran vgt_n find @n.xcmp.xmin.nsg13_lv_nmos[vgt] at=t_cross > /dev/null
+let overdrive = (vgt_p + vgt_n)/2*1e3
+echo "overdrive_mv = $&overdrive"
 .endc
 .end

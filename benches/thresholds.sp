@@ -11,7 +11,8 @@ vpd pd_src 0 0
 rpd pd_src PD 50
 
 * 4 MHz phases through 50 ohm with 1 ns edges, timed as the clock generator makes them at
-* the slow corner: LAT rises 3.5 ns before phi1 ends, 2 ns non-overlap, P2E 3 ns early
+* the slow corner: LAT rises 3.5 ns before phi1 ends, 2 ns non-overlap, P2E 3 ns early, LAT
+* falls with phi2d, 27 ns after phi2 rises
 vp1 p1_src 0 pulse(0 {vdd} 1.5n 1n 1n 124n 250n)
 rp1 p1_src P1 50
 vp1b p1b_src 0 pulse({vdd} 0 1.5n 1n 1n 124n 250n)
@@ -24,7 +25,7 @@ vp2e p2e_src 0 pulse(0 {vdd} 129.5n 1n 1n 115.5n 250n)
 rp2e p2e_src P2E 50
 vp2eb p2eb_src 0 pulse({vdd} 0 129.5n 1n 1n 115.5n 250n)
 rp2eb p2eb_src P2EB 50
-vlat lat_src 0 pulse(0 {vdd} 123n 1n 1n 128.5n 250n)
+vlat lat_src 0 pulse(0 {vdd} 123n 1n 1n 33n 250n)
 rlat lat_src LAT 50
 
 .include $ROOT/spice/sakmod_quantizer.spice
@@ -101,7 +102,11 @@ rxn xn_src XN 50
 set num_threads=1
 save v(u) v(ud0) v(ud1) v(ud2) v(ud3) v(ud4) v(ud5) v(ud6) v(ideal6)
 save v(T0) v(T1) v(T2) v(T3) v(T4) v(T5) v(T6) v(LAT) v(VDD) v(VREFP) i(vdd) i(vrefp)
+save v(xq.SP) v(xq.SN) v(xq.R3)
 tran 5n 22u
+let summer_cm = (v(xq.SP) + v(xq.SN))/2
+let summer_dm = v(xq.SP) - v(xq.SN)
+let summer_cm_off = summer_cm - v(xq.R3)
 
 * threshold: mean of u at the last three decisions of each window
 let vref_level = v(ideal6)[0]*7/6
@@ -132,6 +137,39 @@ end
 let gain = fit_num/fit_den
 echo "threshold_error_mv = $&worst"
 echo "threshold_gain = $&gain"
+
+* kickback: change of the summer common mode and difference from just before LAT rises to the
+* end of phi1, at the last decision of each window; the common mode before the decision is
+* taken against the centre tap
+let kick_cm = 0
+let kick_dm = 0
+let cm_offset = 0
+let j = 0
+while j < 7
+  let t_before = 1u + j*3u + 11*250n + 122.5n
+  let t_after = t_before + 4n
+  meas tran cm_before find summer_cm at=$&t_before > /dev/null
+  meas tran cm_after find summer_cm at=$&t_after > /dev/null
+  meas tran dm_before find summer_dm at=$&t_before > /dev/null
+  meas tran dm_after find summer_dm at=$&t_after > /dev/null
+  meas tran off_before find summer_cm_off at=$&t_before > /dev/null
+  let cm_change = (cm_after - cm_before)*1e3
+  let dm_change = (dm_after - dm_before)*1e3
+  let off_mv = off_before*1e3
+  if abs(cm_change) > abs(kick_cm)
+    let kick_cm = cm_change
+  end
+  if abs(dm_change) > abs(kick_dm)
+    let kick_dm = dm_change
+  end
+  if abs(off_mv) > abs(cm_offset)
+    let cm_offset = off_mv
+  end
+  let j = j + 1
+end
+echo "kick_cm_mv = $&kick_cm"
+echo "kick_dm_mv = $&kick_dm"
+echo "summer_cm_mv = $&cm_offset"
 
 * comparator supply and ladder reference power over the run
 meas tran i_supply avg i(vdd) from=1u to=22u > /dev/null

@@ -51,10 +51,6 @@ wide n trips early on
 the L1B ramp; n 2u, p 3u} 900 1870 0 0 0.2 0.2 {}
 T {P1B (105 fF);
 n 2u, p 4u} 1140 1870 0 0 0.2 0.2 {}
-T {LAT: rises once P1E has fallen,
-low in PD and HOLD; seven
-comparator clocks (55 fF),
-p 3u in series, n 0.5u} 1400 1870 0 0 0.2 0.2 {}
 T {Phase 2 outputs: P2E parked high, P2 and P2D parked low while HOLD is high} -40 2070 0 0 0.35 0.35 {}
 T {P2EB: summer reset pmos
 (20 fF) and the P2E inverter;
@@ -83,6 +79,17 @@ T {Integrator reset, follows HOLD} -40 2870 0 0 0.35 0.35 {}
 T {RSTB, RST: reset switches
 of both integrators (20 fF
 each); n 1u, p 2u} 0 3470 0 0 0.2 0.2 {}
+T {LAT: NOR3 of P1E, D2 and PD, so
+it rises once P1E has fallen and
+falls as D2 passes about mid-
+supply, with P2D. D2 nmos
+0.5u/0.5u keeps the crossover
+current on the slow ramp small;
+n 0.5u, p 1u in series} 1400 1870 0 0 0.2 0.2 {}
+T {LAT buffer: seven comparator
+tails, precharge pmos and
+kickback dummies (190 fF);
+n 0.5u, p 1u, then n 2u, p 4u} 1780 1870 0 0 0.2 0.2 {}
 N 80 -140 80 -160 {}
 N 180 -140 180 -160 {}
 N 80 -160 180 -160 {}
@@ -409,32 +416,6 @@ N 1020 1580 1100 1580 {}
 N 1100 1580 1100 1640 {}
 N 1100 1640 1140 1640 {}
 N 1040 1580 1040 1500 {}
-N 1480 1740 1480 1840 {}
-N 1480 1710 1500 1710 {}
-N 1500 1710 1500 1840 {}
-N 1580 1740 1580 1840 {}
-N 1580 1710 1600 1710 {}
-N 1600 1710 1600 1840 {}
-N 1580 1530 1580 1520 {}
-N 1580 1460 1580 1360 {}
-N 1580 1560 1600 1560 {}
-N 1580 1490 1600 1490 {}
-N 1600 1360 1600 1490 {}
-N 1600 1490 1600 1560 {}
-N 1480 1680 1480 1660 {}
-N 1580 1680 1580 1660 {}
-N 1480 1660 1580 1660 {}
-N 1580 1590 1580 1620 {}
-N 1580 1620 1580 1660 {}
-N 1440 1710 1420 1710 {}
-N 1420 1710 1420 1560 {}
-N 1420 1560 1540 1560 {}
-N 1400 1560 1420 1560 {}
-N 1540 1710 1520 1710 {}
-N 1520 1710 1520 1490 {}
-N 1520 1490 1540 1490 {}
-N 1400 1490 1520 1490 {}
-N 1580 1620 1620 1620 {}
 N -40 1360 180 1360 {}
 N 180 1360 200 1360 {}
 N 200 1360 380 1360 {}
@@ -713,7 +694,7 @@ C {opin.sym} 980 -100 0 0 {name=p15 lab=C1B}
 C {opin.sym} 340 720 0 0 {name=p16 lab=C2}
 C {opin.sym} 540 700 0 0 {name=p17 lab=C2B}
 C {opin.sym} 1600 -20 0 0 {name=p18 lab=LCLK}
-C {opin.sym} 1620 1620 0 0 {name=p19 lab=LAT}
+C {opin.sym} 2120 1640 0 0 {name=p19 lab=LAT}
 C {opin.sym} 360 3180 0 0 {name=p20 lab=RST}
 C {opin.sym} 140 3100 0 0 {name=p21 lab=RSTB}
 C {iopin.sym} -40 -240 2 0 {name=p22 lab=VDD}
@@ -783,12 +764,6 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 960 1640 0 0 {name=MP1N l=0.13u w=2u ng=1 m=1 mod
 C {lab_pin.sym} 800 1580 2 0 {name=l22 lab=L1B}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1490 0 0 {name=MP1BP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1640 0 0 {name=MP1BN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1460 1710 0 0 {name=MLTNE l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1710 0 0 {name=MLTND l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 1560 0 0 {name=MLTPE l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 1490 0 0 {name=MLTPD l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1400 1560 0 0 {name=l23 lab=P1E}
-C {lab_pin.sym} 1400 1490 0 0 {name=l24 lab=PD}
 C {lab_pin.sym} -40 1360 0 0 {name=l25 lab=VDD}
 C {lab_pin.sym} -40 1840 0 0 {name=l26 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 60 2510 0 0 {name=ME2NC l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -831,3 +806,61 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 300 3090 0 0 {name=MRSTP l=0.13u w=2u ng=1 m=1 mo
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 3240 0 0 {name=MRSTN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -40 2960 0 0 {name=l38 lab=VDD}
 C {lab_pin.sym} -40 3440 0 0 {name=l39 lab=VSS}
+N 1680 1360 2140 1360 {}
+N 1680 1840 2140 1840 {}
+N 1580 1430 1580 1360 {}
+N 1580 1490 1580 1510 {}
+N 1580 1570 1580 1590 {}
+N 1580 1460 1600 1460 {}
+N 1580 1540 1600 1540 {}
+N 1580 1620 1600 1620 {}
+N 1600 1360 1600 1460 {}
+N 1600 1460 1600 1540 {}
+N 1600 1540 1600 1620 {}
+N 1580 1650 1580 1690 {}
+N 1480 1690 1480 1690 {}
+N 1480 1690 1780 1690 {}
+N 1680 1690 1680 1690 {}
+N 1480 1750 1480 1840 {}
+N 1480 1720 1500 1720 {}
+N 1500 1720 1500 1840 {}
+N 1580 1750 1580 1840 {}
+N 1580 1720 1600 1720 {}
+N 1600 1720 1600 1840 {}
+N 1680 1750 1680 1840 {}
+N 1680 1720 1700 1720 {}
+N 1700 1720 1700 1840 {}
+N 1820 1530 1820 1360 {}
+N 1820 1750 1820 1840 {}
+N 1820 1590 1820 1690 {}
+N 1780 1560 1780 1720 {}
+N 1820 1560 1840 1560 {}
+N 1840 1560 1840 1360 {}
+N 1820 1720 1840 1720 {}
+N 1840 1720 1840 1840 {}
+N 2020 1530 2020 1360 {}
+N 2020 1750 2020 1840 {}
+N 2020 1590 2020 1690 {}
+N 1980 1560 1980 1720 {}
+N 2020 1560 2040 1560 {}
+N 2040 1560 2040 1360 {}
+N 2020 1720 2040 1720 {}
+N 2040 1720 2040 1840 {}
+N 1820 1640 1980 1640 {}
+N 2020 1640 2120 1640 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 1460 0 0 {name=MLTPD l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 1540 0 0 {name=MLTPL l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 1620 0 0 {name=MLTPE l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1460 1720 0 0 {name=MLTNE l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1720 0 0 {name=MLTNL l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1660 1720 0 0 {name=MLTND l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1540 1460 0 0 {name=l1 lab=PD}
+C {lab_pin.sym} 1540 1540 0 0 {name=l2 lab=D2}
+C {lab_pin.sym} 1540 1620 0 0 {name=l3 lab=P1E}
+C {lab_pin.sym} 1440 1720 0 0 {name=l4 lab=P1E}
+C {lab_pin.sym} 1540 1720 0 0 {name=l5 lab=D2}
+C {lab_pin.sym} 1640 1720 0 0 {name=l6 lab=PD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1560 0 0 {name=MLBP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1720 0 0 {name=MLBN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1560 0 0 {name=MLOP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1720 0 0 {name=MLON l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
