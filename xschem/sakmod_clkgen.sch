@@ -706,7 +706,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 160 40 0 0 {name=MENNC l=0.13u w=0.5u ng=1 m=1 mo
 C {sg13g2_pr/sg13_lv_nmos.sym} 160 110 0 0 {name=MENNB l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 40 0 0 {name=MENND l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 0 110 0 0 {name=l1 lab=ENB}
-C {lab_pin.sym} 240 180 0 0 {name=l2 lab=PD}
+C {lab_pin.sym} 240 180 0 0 {name=l85 lab=PD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 460 -110 0 0 {name=MENBP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 460 40 0 0 {name=MENBN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -20 2 0 {name=l3 lab=EN}
@@ -854,13 +854,15 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 1560 1620 0 0 {name=MLTPE l=0.13u w=1u ng=1 m=1 m
 C {sg13g2_pr/sg13_lv_nmos.sym} 1460 1720 0 0 {name=MLTNE l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1720 0 0 {name=MLTNL l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1660 1720 0 0 {name=MLTND l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1540 1460 0 0 {name=l1 lab=PD}
-C {lab_pin.sym} 1540 1540 0 0 {name=l2 lab=D2}
-C {lab_pin.sym} 1540 1620 0 0 {name=l3 lab=P1E}
-C {lab_pin.sym} 1440 1720 0 0 {name=l4 lab=P1E}
-C {lab_pin.sym} 1540 1720 0 0 {name=l5 lab=D2}
-C {lab_pin.sym} 1640 1720 0 0 {name=l6 lab=PD}
+C {lab_pin.sym} 1540 1460 0 0 {name=l94 lab=PD}
+C {lab_pin.sym} 1540 1540 0 0 {name=l95 lab=D2}
+C {lab_pin.sym} 1540 1620 0 0 {name=l96 lab=P1E}
+C {lab_pin.sym} 1440 1720 0 0 {name=l97 lab=P1E}
+C {lab_pin.sym} 1540 1720 0 0 {name=l98 lab=D2}
+C {lab_pin.sym} 1640 1720 0 0 {name=l99 lab=PD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1560 0 0 {name=MLBP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1720 0 0 {name=MLBN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1560 0 0 {name=MLOP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1720 0 0 {name=MLON l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_wire.sym} 1740 1690 0 0 {name=l90 lab=LATX}
+C {lab_wire.sym} 1920 1640 0 0 {name=l91 lab=LATXB}
