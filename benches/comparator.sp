@@ -16,6 +16,9 @@ xcmp INP INN R6 R0 LAT PD Q VDD VSS sakmod_comparator
 cw_inp INP VSS 15f
 cw_inn INN VSS 15f
 
+* output wire to the logic, as each T line in the quantizer
+cw_q Q VSS 5f
+
 * latch clock, 4 MHz through 50 ohm, evaluates from 100 ns on and falls about 20 ns into
 * phi2, as the clock generator makes it
 vlat lat_src 0 pulse(0 {vdd} 100n 1n 1n 24n 250n)
@@ -43,6 +46,10 @@ binn inn_src 0 v = {vcm} - v(ud)/2
 rinn inn_src INN 50
 
 .option method=gear reltol=1e-4 rshunt=1e12
+
+* start the set-reset latch cleared, as PD leaves it: an operating point at the latch's
+* metastable midpoint stalled one slow mismatch sample in its first 12 ns
+.nodeset v(xcmp.Q)=0 v(xcmp.QB)=1
 
 .control
 set num_threads=1

@@ -51,11 +51,12 @@ Figures of the blocks on their own benches, from `signoff sim` runs on the schem
 | figure | result | run |
 |---|---|---|
 | OTA1 loaded gain | 42 to 45 dB | stability bench, every corner and mode |
-| phi1 to phi2 non-overlap | 1.92 ns (fast) to 3.08 ns (slow) | `signoff sim signoff/sakmod.toml clkgen --corner C` |
+| phi1 to phi2 non-overlap | 1.95 ns (fast) to 3.09 ns (slow) | `signoff sim signoff/sakmod.toml clkgen --corner C` |
 | phi2d fall to phi1 rise | 1.93 ns (fast) to 3.98 ns (slow) | same |
-| phi2d delay after phi2 | 15.5 ns (fast) to 27.4 ns (slow) | same |
-| quantizer thresholds, largest error | 47.6 mV at u (0.17 LSB) | `signoff sim signoff/sakmod.toml thresholds --corner slow` |
-| summer attenuation g | 0.12 | thresholds bench, tt |
+| phi2d delay after phi2 | 15.8 ns (fast) to 27.9 ns (slow) | same |
+| LAT fall after the P2D rise | -3.0 ns (slow) to 5.3 ns (fast) | same |
+| quantizer thresholds, largest error | 20.1 mV at u (0.07 LSB) | `signoff sim signoff/sakmod.toml thresholds --corner slow` |
+| attenuation g that the comparators see | 0.118 | thresholds bench, tt |
 
 ## Ports
 

@@ -1,7 +1,7 @@
 # Clock generator
 
 sakmod_clkgen turns the bench clock into the two non-overlapping phases with their early, delayed
-and complementary copies, the CMFB and logic clocks and the comparators' latch clock. It has 64
+and complementary copies, the CMFB and logic clocks and the comparators' latch clock. It has 70
 sg13_lv devices, 5 rppd resistors and 5 cap_cmim capacitors, against 123 devices in the first
 version. Every delay is a passive RC.
 
@@ -33,8 +33,15 @@ senses D2 has 0.5u/0.5u devices on D2 to keep its crossover current small on the
 P2DB falls over about 7 ns (10% to 90%). This only delays the pmos half of the INT1 bottom-plate
 short. P2D, which drives its nmos half and the DAC enables, rises in about 1.3 ns.
 
-LAT is a NOR2 of P1E and PD. It rises once P1E has fallen, stays high through phi2 and falls as
-the next phi1 starts, as in the first version. LCLK is a copy of C1, so the logic registers take
+LAT is a NOR3 of P1E, D2 and PD, followed by two inverters that drive the seven comparators. It
+rises once P1E has fallen and falls when D2 passes the NOR3's trip point, about 2 ns after P2D
+rises. The comparators are therefore back in precharge about 20 ns into phi2, while P2E still holds
+the summer top plates at the centre tap, and the summer is reset in the state that they decide
+from. LAT takes D2 rather than P2D because P2D falls 1.9 to 4.0 ns before phi1 starts (the phi2d
+gap). A NOR of P2D would pulse LAT high in that gap, and the comparators would take a new decision
+just before LCLK. D2 decays for tens of ns after P2 falls, well into phi1, where P1E already holds
+LAT low. The D2 nmos of the NOR3 is 0.5u/0.5u, as in the P2DB gate, to keep the crossover current
+on the slow ramp small, and the inverters square the edge. LCLK is a copy of C1, so the logic registers take
 phi1 rising. RST follows HOLD and RSTB is its complement. Unlike the first version, RST is also
 high in power-down, which ties the integrator virtual grounds to the OTA outputs (pulled to VSS
 there) instead of leaving them floating.
@@ -48,7 +55,7 @@ there) instead of leaving them floating.
 | P2D, P2DB | phase 2 delayed by about 20 ns | low, high | low, high |
 | C1, C1B, C2, C2B | early phases | running | low, high, low, high |
 | LCLK | early phase 1 | running | low |
-| LAT | not P1E | low (precharge) | low (precharge) |
+| LAT | from the P1E fall to about 2 ns after the P2D rise | low (precharge) | low (precharge) |
 | RST, RSTB | low, high | high, low | high, low |
 
 ## Power-down release
@@ -76,8 +83,10 @@ then pulse once. The logic clocks HOLD from LCLK, which rises with C1.
 
 The buffers are sized for the loads below. Gate area is taken from the switch sizes in
 sakmod_int1_switches, sakmod_dac, sakmod_int2_network, sakmod_summer, sakmod_ota1 and sakmod_ota2
-and the comparator clock input, at about 9 fF/um2 for a switch that is on, plus an estimate for the
-wiring. benches/clkgen.sp loads every output with these values.
+at about 9 fF/um2 for a switch that is on, plus an estimate for the wiring. The LAT load is the
+charge that seven comparators draw on a LAT edge, 266 fF at tt (a transient of the seven cells on
+an ideal ramp, outside CI), plus 20 fF of wiring, since the kickback dummies hold a channel only
+over part of the swing. benches/clkgen.sp loads every output with these values.
 
 | phase | gates | gate area (um2) | load (fF) |
 |---|---|---|---|
@@ -94,7 +103,7 @@ wiring. benches/clkgen.sp loads every output with these values.
 | C1, C2 | 16 CMFB nmos of both OTAs each | 2.4 | 30 |
 | C1B, C2B | 16 CMFB pmos of both OTAs each | 4.8 | 55 |
 | LCLK | logic clock pins | | 30 |
-| LAT | seven comparator clock inverters | 1.4 | 35 |
+| LAT | seven comparator tails, precharge pmos and kickback dummies | | 290 |
 | RST, RSTB | INT1 and INT2 reset switches | 1.2 | 20 |
 
 If a switch size changes in one of those cells, update the table and the loads in the testbench.
@@ -109,22 +118,24 @@ is already slow, cold and low, so slow_cold_low repeats it.
 
 | figure | tt | slow | fast | fast_hot_low | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|---|
-| nonoverlap_ns | 2.27 | 3.08 | 1.92 | 1.82 | 2.31 | 2.67 |
+| nonoverlap_ns | 2.27 | 3.09 | 1.95 | 1.83 | 2.33 | 2.67 |
 | phi2d_gap_ns | 2.60 | 3.98 | 1.93 | 2.16 | 2.94 | 2.71 |
-| phi2d_delay_ns | 20.0 | 27.4 | 15.5 | 16.4 | 20.9 | 20.2 |
-| lat_after_p1e_ns | 0.13 | 0.21 | 0.09 | 0.12 | 0.21 | 0.09 |
-| p1e_lead_ns | 3.05 | 4.28 | 2.39 | 2.59 | 3.20 | 3.26 |
+| phi2d_delay_ns | 20.3 | 27.9 | 15.8 | 16.8 | 21.4 | 20.5 |
+| lat_after_p1e_ns | 0.45 | 0.70 | 0.31 | 0.43 | 0.70 | 0.31 |
+| lat_fall_after_p2d_ns | 2.25 | -3.00 | 5.31 | 3.81 | -2.63 | 7.88 |
+| lat_gap_peak_mv | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
+| p1e_lead_ns | 3.05 | 4.29 | 2.40 | 2.60 | 3.21 | 3.26 |
 | p2e_lead_ns | 3.10 | 4.32 | 2.46 | 2.67 | 3.24 | 3.34 |
-| lat_before_p1_end_ns | 2.92 | 4.08 | 2.30 | 2.47 | 3.00 | 3.17 |
-| power_clk_uw | 8.48 | 5.81 | 15.4 | 7.77 | 5.59 | 18.4 |
-| idd_pd_na | 2.0 | 0.36 | 101 | 84 | 0.36 | 101 |
+| lat_before_p1_end_ns | 2.61 | 3.60 | 2.08 | 2.17 | 2.52 | 2.95 |
+| power_clk_uw | 10.8 | 7.18 | 20.0 | 10.0 | 6.93 | 23.9 |
+| idd_pd_na | 2.2 | 0.35 | 115 | 95 | 0.35 | 115 |
 | release_to_clk_ns | 230 | 230 | 230 | 230 | 230 | 230 |
 | release_to_lclk_ns | 236.7 | 239.7 | 235.2 | 235.7 | 237.5 | 236.8 |
 | release_to_p1_ns | 237.2 | 240.5 | 235.5 | 236.2 | 238.3 | 237.2 |
 | second_release_to_lclk_ns | 236.7 | 239.7 | 235.2 | 235.7 | 237.6 | 236.8 |
 | pd_gate_ns | 1.06 | 1.68 | 0.64 | 1.00 | 1.68 | 0.64 |
 | parked_edges | 0 | 0 | 0 | 0 | 0 | 0 |
-| park_rail_mv | 0.50 | 0.54 | 1.41 | 1.43 | 0.54 | 1.30 |
+| park_rail_mv | 0.36 | 0.32 | 1.41 | 1.43 | 0.44 | 1.30 |
 | hold_lclk_edges | 4 | 4 | 4 | 4 | 4 | 4 |
 | hold_c2_edges | 4 | 4 | 4 | 4 | 4 | 4 |
 | hold_to_p2e_ns | 0.33 | 0.59 | 0.20 | 0.32 | 0.59 | 0.20 |
@@ -137,19 +148,28 @@ counts the edges of P1, P1E, P2, P2E, P2D and LAT from 0.1 us to the HOLD releas
 power-down and HOLD, and park_rail_mv is the largest distance of one of them from its rail there.
 hold_lclk_edges and hold_c2_edges count the clock edges during HOLD (four are expected).
 
+lat_fall_after_p2d_ns is the LAT fall less the P2D rise, both at 50%, and lat_gap_peak_mv is the
+highest LAT level between the P2D fall and the next P1 rise, where LAT must stay low (under
+0.01 mV at every corner). With the NOR2 LAT gate and its 35 fF load, the same testbench gave a
+lat_after_p1e_ns of 0.13, 0.21 and 0.09, a lat_before_p1_end_ns of 2.92, 4.08 and 2.30, a supply
+power of 8.48, 5.81 and 15.4 uW and an idd_pd_na of 2.0, 0.36 and 101 at tt, slow and fast. The
+extra supply power is mostly the charge of the heavier LAT load, which the comparators no longer
+draw from their own supply.
+
 For comparison, the first version gave on this testbench at tt a release_to_lclk_ns of 0.62
 (the short edge), 10 parked edges and a park_rail_mv of 1209, since its phases were low in HOLD.
 Its non-overlap was 2.23, 3.33 and 1.59 ns at tt, slow and fast, its phi2d gap 2.41, 3.68 and
 1.66 ns, and its supply power 10.0, 7.6 and 14.6 uW.
 
 The whole-circuit wake deck at tt, 4 MHz (14 us of simulated time) took 377 s of CPU and 18819
-time points with this generator, and 733 s and 29600 time points with the first generator in its
-place. Both ran the deck that
+time points with this generator and the double-tail comparator, and 733 s and 29600 time points
+with the first generator in its place. Both ran the deck that
 `signoff sim signoff/sakmod.toml wake --corner tt --at fast=1` writes, with ngspice and
 `rusage all`, outside CI.
 
-With the phases parked in power-down, the whole-circuit power-down bench gives 1.39 uA at fast,
-0.045 uA at tt and 0.005 uA at slow (`signoff sim signoff/sakmod.toml powerdown --corner CORNER`,
+With the phases parked in power-down, the whole-circuit power-down bench gives 1.14 uA at fast
+and 0.032 uA at tt with the lean comparator (1.39 uA and 0.045 uA before it), and 0.005 uA at slow
+with the earlier comparator (`signoff sim signoff/sakmod.toml powerdown --corner CORNER`,
 outside CI). Its operating point at slow, which had failed with the first generator, converges.
 
 The supply power includes charging the phase loads. At 1 MHz it scales to about a quarter.

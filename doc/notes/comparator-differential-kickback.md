@@ -21,3 +21,10 @@ The comparator is now a double-tail latch. The input pairs only discharge their 
 which fall together, so their kickback is mostly common mode. A separate cross-coupled latch with a
 clocked pmos tail is released by the first-stage drains through two nmos and regenerates away from
 the inputs.
+
+The lean comparator keeps the separation: a dynamic preamp whose drains fall together, and an
+unclocked second stage that regenerates on DL and DR only. The neutralizers of the double-tail cell
+(a MOS capacitor from each input to the opposite drain) were left out. The threshold testbench
+prints kick_dm_mv, the largest change of SP - SN across a decision at the last decision of each
+window; its size is 17.0 to 17.2 mV with the lean cell against 19.6 to 24.8 mV with the double-tail
+cell, over the three corners, and the outer thresholds are within 15 mV of ideal at every corner.

@@ -19,6 +19,8 @@ shrinks with overdrive (about dr ΔVcm / Vov).
 
 Each input got a dummy nmos of the same length whose source and drain are tied to the comparator
 clock, sized so that the gate charge drawn when the pairs turn on is given back. This brought the
-outer-tap offset without mismatch within 3 mV at every corner. In the final double-tail comparator
-the dummies are 1.2 um by 2 um (0.6 of the input area) on LATI, and the outer-tap offset without
-mismatch is within 2.1 mV at every corner.
+outer-tap offset without mismatch within 3 mV at every corner. In the double-tail comparator the
+dummies were 1.2 um by 2 um (0.6 of the input area) on LATI, and the outer-tap offset without
+mismatch was within 2.1 mV at every corner. The lean comparator keeps the same dummies with their
+source and drain on LAT itself, and its outer-tap offset without mismatch is within 1.2 mV at every
+corner and crossing.

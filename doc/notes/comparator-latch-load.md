@@ -17,3 +17,8 @@ of decision have the same timing.
 
 Both halves of the SR latch are NOR3 (the spare input of the set half is tied to VSS), so OL and OR
 see the same load. The common shift of the seven thresholds dropped to about 32 mV.
+
+In the lean comparator the set-reset latch is a pair of small cross-coupled inverters, and OL and
+OR each drive the gate of one 1 um nmos that pulls one side low. The PD clear is a separate nmos on
+Q, so it adds no load on OR. The centre threshold of the threshold testbench sits 3.3 mV (tt),
+3.5 mV (slow) and 1.2 mV (fast) above zero, referred to u.

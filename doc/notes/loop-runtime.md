@@ -35,3 +35,9 @@ The loop run remains far over its 10 minute budget; the measured times are in th
 table and the miss is listed in signoff/pending. The remaining cost is the number of edge events a
 clock (seven comparators resolving at different times, their SR latches, the clock generator's
 phases and the DAC drivers) times about 700 PSP devices.
+
+The lean comparator (see quantizer.md) cuts the seven comparators from 420 to 182 devices, and the
+clock generator grows from 64 to 70, so the analog cells hold 530 MOS devices in place of 762. Its
+second stage has no clock, and the comparators return to precharge on the shared LAT edge instead
+of each on its own DONE chain. The loop bench has not been rerun with it yet. The wake deck at tt,
+4 MHz ran through in 250 s of wall time with one other run on the machine.

@@ -16,7 +16,7 @@ v2 bottom plates are not, because their common mode is VCMO; see summer-common-m
 
 ## Ladder
 
-The ladder runs from VREFP through a 173 kohm end resistor, six 6.59 kohm tap units and a second end
+The ladder runs from VREFP through a 174 kohm end resistor, six 6.48 kohm tap units and a second end
 resistor to an nmos series switch at VREFN, which PD opens. The lower end resistor is shortened by
 the 0.9 kohm of the switch so that R3 sits at mid-reference. The taps step g/7 VREF, and the ladder
 draws 2.6 uA at the typical corner (about 2.9 uA at fast with bcs resistors). The current was
@@ -24,59 +24,97 @@ lowered from 4.2 uA to keep the comparators and the ladder within 15 uW at 4 MHz
 200 fF of cap_cmim to hold it against comparator kickback. In PD every tap rises to VREFP through
 the ladder, so no tap floats.
 
-The tap scale is set for g = 0.12, the attenuation that the comparators see at the typical corner.
-It was found from benches/thresholds.sp, which prints threshold_gain, the least-squares ratio of the
-seven measured thresholds to their ideal values. With the ladder drawn for g = 0.128 the typical
-corner gave 1.0625, so g = 0.128/1.0625 = 0.120. This g includes the comparator input capacitance
-and the gate charge the comparators draw while deciding (see comparator-summer-kickback.md); the
-summer alone, measured as SP - SN over u in phi1, gives about 0.16. If the comparator input stage
-or the summer changes, run the testbench again and scale the ladder by threshold_gain.
+The tap scale is set for g = 0.118, the attenuation that the comparators see. It is found from
+benches/thresholds.sp, which prints threshold_gain, the least-squares ratio of the seven measured
+thresholds to their ideal values. With the ladder drawn for g = 0.120 the lean comparator gave
+1.021 at tt, 1.022 at slow and 1.008 at fast, so the tap units were shortened by 1.8% (g = 0.1182
+from the operating point at tt) and the end resistors lengthened to keep the current and the
+centre tap. This g includes the comparator input capacitance and the gate charge the comparators
+draw while deciding (see comparator-summer-kickback.md); the summer alone, measured as SP - SN over
+u in phi1, gives about 0.16. If the comparator input stage or the summer changes, run the testbench
+again and scale the ladder by threshold_gain. benches/comparator.sp takes the same value as
+gdesign, so its ideal tap difference is the ladder's own.
 
 ## Comparator
 
-The comparator is a double-tail latch with two input pairs, an SR latch and a self-timed return to
-precharge.
+The comparator (26 devices) is a dynamic four-input preamp, an unclocked regenerative second stage
+and a set-reset latch. Its only clock is LAT from the clock generator: high evaluates, low
+precharges.
 
-- The four input nmos (2 um by 2 um) share one clocked tail. INP and REFN discharge DL, INN and
+- The four input nmos (2 um by 2 um) share one tail on LAT. INP and REFN discharge DL, INN and
   REFP discharge DR; both are precharged to VDD. Because DL and DR fall together, the inputs see
   mostly common-mode kickback.
-- DL and DR hold the latch outputs OL and OR low through two nmos, and the side that falls first
-  releases its output. A cross-coupled latch with a clocked pmos tail regenerates OL and OR away
-  from the inputs.
-- Dummies (source and drain on LATI) give back the gate charge the pairs draw when they turn on.
-  Neutralizers (a MOS capacitor from each input to the opposite drain) match the charge an input
-  device draws when its drain falls into triode.
-- DONE is set by the decision and cleared when LAT falls. LATI is LAT and not DONE and not PD, so
-  the comparator is back in precharge before the summer resets.
-- The SR latch (two NOR3, so OL and OR see equal loads) holds Q through precharge. PD forces
-  precharge and Q = 0.
+- Dummies (1.2 um by 2 um, source and drain on LAT) give back the gate charge the pairs draw when
+  they turn on.
+- In the second stage DL and DR hold OL and OR low through two nmos. The drain that falls first
+  turns on its pmos, and a cross-coupled pair in series with those pmos regenerates. When both
+  drains are low no current flows, and precharge clears OL and OR, so the stage needs no clock.
+- The set-reset latch holds Q through precharge. OL and OR each drive one 1 um nmos that pulls one
+  side of a pair of small cross-coupled inverters low, so both see the same load. PD clears Q
+  through a third nmos.
+
+LAT rises when P1E falls and falls with P2D, about 20 ns into phi2, while P2E still holds the summer
+top plates at the centre tap (see clkgen.md). The comparators are therefore back in precharge
+before the reset ends, and the summer is reset in the state that the comparators decide from. In
+power-down LAT is low, the comparator is in precharge with no current, and Q is low.
 
 The pairs have 0.5 V at their gates and the tail drop (about 30 mV) at their sources, which leaves
 about 165 mV above threshold at the slow corner (ss, 1.08 V, -40 C).
 
 ## Results
 
-Comparator testbench (benches/comparator.sp), outer tap, referred to the comparator input and
-measured against the ideal tap difference 6/7 g VREF, so the ladder error is included:
+The figures below come from `signoff sim` runs on the schematic, outside CI, with the lean
+comparator and the ladder drawn for g = 0.118.
 
-| run | offset_mv |
-|---|---|
-| `--corner tt --samples 0` | -2.1 |
-| `--corner slow --samples 0` | 0.2 |
-| `--corner fast --samples 0` | -0.1 |
-| `--corner tt --samples 30` | mean -1.1, sigma 4.4, row figure -14.3 (limit 40) |
+Comparator testbench (benches/comparator.sp), outer tap, referred to the comparator input and
+measured against the ideal tap difference 6/7 g VREF, so the ladder error is included. The last
+three rows are the crossings, run with scripts/crossing.tcl from the tt run:
+
+| run | offset_mv | overdrive_mv |
+|---|---|---|
+| `--corner tt --samples 0` | -1.19 | 261 |
+| `--corner slow --samples 0` | -0.63 | 179 |
+| `--corner fast --samples 0` | -0.99 | 341 |
+| `--corner tt --samples 30` | mean -0.3, sigma 4.9, row figure -15.1 (limit 40) | |
+| `--corner slow --samples 30` | mean -0.8, sigma 4.8, row figure -15.3 (limit 40) | |
+| fast_hot_low, ss_bcs, ff_wcs | -0.63, -1.17, -1.09 | 339, 179, 341 |
+
+overdrive_mv is the mean gate overdrive of the signal pair when DL crosses mid-supply in the last
+decision. The double-tail comparator gave a row figure of -14.3 mV at tt (mean -1.1, sigma 4.4) and
+-15.6 mV at slow (mean -1.7, sigma 4.6). The mismatch draws follow the device order of the netlist,
+so the two cells see different draws, and a sigma from 30 samples is uncertain by about 13%.
 
 Threshold testbench (benches/thresholds.sp), thresholds referred to u, in mV:
 
 | corner | T0 | T1 | T2 | T3 | T4 | T5 | T6 | threshold_error_mv | threshold_gain | power_quantizer_uw |
 |---|---|---|---|---|---|---|---|---|---|---|
 | ideal | -857 | -571 | -286 | 0 | 286 | 571 | 857 | | | |
-| tt | -844 | -562 | -274 | 13 | 298 | 584 | 851 | 13.3 | 0.994 | 14.9 |
-| slow | -818 | -548 | -276 | 9 | 263 | 540 | 810 | -47.6 | 0.950 | 11.0 |
-| fast | -833 | -551 | -292 | 13 | 280 | 547 | 832 | -25.0 | 0.970 | 21.0 |
+| tt | -855 | -578 | -293 | 3 | 289 | 574 | 855 | -6.9 | 1.002 | 6.9 |
+| slow | -850 | -589 | -304 | 4 | 306 | 591 | 843 | 20.1 | 1.006 | 5.3 |
+| fast | -849 | -568 | -282 | 1 | 284 | 566 | 849 | 8.2 | 0.991 | 9.1 |
 
-The largest error, 48 mV at the slow corner, is 0.17 LSB and comes mostly from the shared gain.
+The largest error, 20 mV at the slow corner, is 0.07 LSB. At slow T2 and T4 sit 18 and 20 mV
+outside their ideal values while T0 and T6 sit 7 and 15 mV inside, so no shared gain removes it.
 power_quantizer_uw is the comparator supply and the ladder reference power at 4 MHz; the budget of
-15 uW applies at the typical corner. A threshold run takes about 6.5 minutes on one core (two runs
-sharing the machine), above the 3 minute target; reltol = 1e-4 is needed, since the default
-tolerance moved the outer thresholds by up to 40 mV.
+15 uW applies at the typical corner. The charge of the LAT load (about 290 fF) is now drawn by the
+clock generator, about 1.7 uW at tt, and is counted in its power (clkgen.md).
+
+The testbench also prints the kickback on the summer at the last decision of each window:
+kick_cm_mv and kick_dm_mv are the largest changes of the top-plate common mode and of SP - SN from
+just before LAT rises to 4 ns later, and summer_cm_mv is the largest distance of the common mode from
+the centre tap just before LAT rises.
+
+| corner | kick_cm_mv | kick_dm_mv | summer_cm_mv |
+|---|---|---|---|
+| tt | -33.5 | 17.0 | -23.1 |
+| slow | -23.5 | -17.2 | -16.2 |
+| fast | -46.0 | -17.1 | -28.3 |
+
+With the double-tail comparator the same testbench gave, in that order, -45.4, 24.8 and -29.7 mV at
+tt, -30.9, 22.3 and -14.8 mV at slow, and -34.7, 19.6 and -22.4 mV at fast, with threshold errors of
+13.3, -47.6 and -25.0 mV and quantizer power of 14.9, 11.0 and 21.0 uW. The common-mode kick at fast
+is larger than before, which moves both plates together and leaves the thresholds within 8.2 mV.
+
+A threshold run takes 3 to 7 minutes on one core, depending on the load of the machine, above the
+3 minute target; reltol = 1e-4 is needed, since the default tolerance moved the outer thresholds
+by up to 40 mV.
