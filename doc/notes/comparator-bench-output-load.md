@@ -17,3 +17,11 @@ the message is not the cause; the reference node is simply the first one whose t
 
 The testbench now loads Q with 5 fF, the wire estimate that sakmod_quantizer puts on each T line.
 Sample 29 then runs through, and so do all 30 samples of the repeated run.
+
+## Start from the latch midpoint
+
+A 30-sample run at slow then stopped in sample 5 at 12 ns, with the same message, before the first
+LAT edge. The operating point had left Q and QB at about 0.55 V, the midpoint of the set-reset
+latch, since PD stays low in this testbench and nothing clears the latch before the transient.
+The testbench now gives a .nodeset of Q low and QB high, the state PD leaves in the circuit, and
+all 30 samples run at tt and at slow.
