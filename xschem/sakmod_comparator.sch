@@ -15,10 +15,10 @@ T {signal and reference pairs, 2u/2u:
 L = 2u for overdrive at the 0.5 V
 common mode at slow, 4 um2 for
 offset. INP and REFN discharge DL,
-INN and REFP discharge DR} -600 -250 0 0 0.25 0.25 {}
+INN and REFP discharge DR} -800 -330 0 0 0.25 0.25 {}
 T {one tail for both pairs, 4u/0.13u,
 so a tail mismatch cannot scale
-one pair against the other} 60 40 0 0 0.25 0.25 {}
+one pair against the other} 90 50 0 0 0.25 0.25 {}
 T {kickback dummies, 1.2u/2u (0.6 of the input area), source and drain on LAT: their channels vanish
 as the pairs turn on and give back the gate charge that the pairs draw from the inputs and taps} -600 360 0 0 0.25 0.25 {}
 T {second stage, no clock. While DL and DR are high the nmos (1u/0.5u) hold OL and OR low.
@@ -28,7 +28,7 @@ current flows, and precharge clears OL and OR.} 800 -560 0 0 0.25 0.25 {}
 T {set-reset latch, holds Q through precharge. OL and OR each drive
 one 1u nmos, so both see the same load, and the 0.3u latch
 inverters give way to them. PD clears Q (0.3u) without current,
-since LAT is low in power-down and OL and OR stay low} 1800 -560 0 0 0.25 0.25 {}
+since LAT is low in power-down and OL and OR stay low} 1900 -560 0 0 0.25 0.25 {}
 N -620 -380 620 -380 {}
 N -620 140 620 140 {}
 N -320 -330 -320 -380 {}
@@ -51,56 +51,56 @@ N 0 90 0 140 {}
 N -440 250 560 250 {}
 N -440 310 560 310 {}
 N 560 250 560 310 {}
-N 780 -380 1420 -380 {}
-N 780 140 1420 140 {}
+N 780 -380 1580 -380 {}
+N 780 140 1580 140 {}
 N 920 -330 920 -380 {}
-N 1280 -330 1280 -380 {}
+N 1440 -330 1440 -380 {}
 N 920 -270 920 -230 {}
-N 1280 -270 1280 -230 {}
+N 1440 -270 1440 -230 {}
 N 920 -170 920 -50 {}
-N 1280 -170 1280 -50 {}
+N 1440 -170 1440 -50 {}
 N 920 10 920 140 {}
-N 1280 10 1280 140 {}
+N 1440 10 1440 140 {}
 N 880 -200 880 -20 {}
-N 1320 -200 1320 -20 {}
-N 920 -130 1320 -130 {}
-N 1280 -100 880 -100 {}
-N 1040 -50 1040 -70 {}
-N 1040 -70 920 -70 {}
-N 1160 -50 1160 -70 {}
-N 1160 -70 1280 -70 {}
-N 1040 10 1040 140 {}
-N 1160 10 1160 140 {}
-N 1780 -380 2620 -380 {}
-N 1780 140 2620 140 {}
-N 1920 -230 1920 -380 {}
-N 2480 -230 2480 -380 {}
-N 1920 10 1920 140 {}
-N 2480 10 2480 140 {}
-N 1920 -170 1920 -50 {}
-N 2480 -170 2480 -50 {}
-N 1880 -200 1880 -20 {}
-N 2520 -200 2520 -20 {}
-N 1920 -130 2520 -130 {}
-N 2480 -100 1880 -100 {}
-N 2040 -50 2040 -70 {}
-N 2040 -70 1920 -70 {}
-N 2260 -50 2260 -70 {}
-N 2260 -70 2480 -70 {}
-N 2380 30 2380 -70 {}
-N 2040 10 2040 140 {}
-N 2260 10 2260 140 {}
-N 2380 90 2380 140 {}
-N 2480 -160 2600 -160 {}
-C {ipin.sym} -780 -360 0 0 {name=p1 lab=INP}
-C {ipin.sym} -780 -320 0 0 {name=p2 lab=INN}
-C {ipin.sym} -780 -280 0 0 {name=p3 lab=REFP}
-C {ipin.sym} -780 -240 0 0 {name=p4 lab=REFN}
-C {ipin.sym} -780 -200 0 0 {name=p5 lab=LAT}
-C {ipin.sym} -780 -160 0 0 {name=p6 lab=PD}
-C {opin.sym} -780 -120 0 0 {name=p7 lab=Q}
-C {iopin.sym} -780 -80 0 0 {name=p8 lab=VDD}
-C {iopin.sym} -780 -40 0 0 {name=p9 lab=VSS}
+N 1480 -200 1480 -20 {}
+N 920 -130 1480 -130 {}
+N 1440 -100 880 -100 {}
+N 1080 -50 1080 -70 {}
+N 1080 -70 920 -70 {}
+N 1280 -50 1280 -70 {}
+N 1280 -70 1440 -70 {}
+N 1080 10 1080 140 {}
+N 1280 10 1280 140 {}
+N 1880 -380 2720 -380 {}
+N 1880 140 2720 140 {}
+N 2020 -230 2020 -380 {}
+N 2580 -230 2580 -380 {}
+N 2020 10 2020 140 {}
+N 2580 10 2580 140 {}
+N 2020 -170 2020 -50 {}
+N 2580 -170 2580 -50 {}
+N 1980 -200 1980 -20 {}
+N 2620 -200 2620 -20 {}
+N 2020 -130 2620 -130 {}
+N 2580 -100 1980 -100 {}
+N 2140 -50 2140 -70 {}
+N 2140 -70 2020 -70 {}
+N 2360 -50 2360 -70 {}
+N 2360 -70 2580 -70 {}
+N 2480 30 2480 -70 {}
+N 2140 10 2140 140 {}
+N 2360 10 2360 140 {}
+N 2480 90 2480 140 {}
+N 2580 -160 2700 -160 {}
+C {ipin.sym} -1040 -360 0 0 {name=p1 lab=INP}
+C {ipin.sym} -1040 -320 0 0 {name=p2 lab=INN}
+C {ipin.sym} -1040 -280 0 0 {name=p3 lab=REFP}
+C {ipin.sym} -1040 -240 0 0 {name=p4 lab=REFN}
+C {ipin.sym} -1040 -200 0 0 {name=p5 lab=LAT}
+C {ipin.sym} -1040 -160 0 0 {name=p6 lab=PD}
+C {opin.sym} -1040 -120 0 0 {name=p7 lab=Q}
+C {iopin.sym} -1040 -80 0 0 {name=p8 lab=VDD}
+C {iopin.sym} -1040 -40 0 0 {name=p9 lab=VSS}
 C {lab_pin.sym} -620 -380 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} -620 140 0 0 {name=l2 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} -340 -300 0 0 {name=MPL l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -145,43 +145,45 @@ C {lab_pin.sym} 780 140 0 0 {name=l30 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 -300 0 0 {name=MSL l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 -200 0 0 {name=MCL l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 -20 0 0 {name=MXL l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -300 0 1 {name=MSR l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -200 0 1 {name=MCR l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -20 0 1 {name=MXR l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1460 -300 0 1 {name=MSR l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1460 -200 0 1 {name=MCR l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1460 -20 0 1 {name=MXR l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -300 0 1 {name=l31 lab=VDD}
 C {lab_pin.sym} 920 -200 0 1 {name=l32 lab=VDD}
-C {lab_pin.sym} 1280 -300 0 0 {name=l33 lab=VDD}
-C {lab_pin.sym} 1280 -200 0 0 {name=l34 lab=VDD}
+C {lab_pin.sym} 1440 -300 0 0 {name=l33 lab=VDD}
+C {lab_pin.sym} 1440 -200 0 0 {name=l34 lab=VDD}
 C {lab_pin.sym} 920 -20 0 1 {name=l35 lab=VSS}
-C {lab_pin.sym} 1280 -20 0 0 {name=l36 lab=VSS}
+C {lab_pin.sym} 1440 -20 0 0 {name=l36 lab=VSS}
 C {lab_pin.sym} 880 -300 0 0 {name=l37 lab=DL}
-C {lab_pin.sym} 1320 -300 0 1 {name=l38 lab=DR}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1020 -20 0 0 {name=MRL l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1180 -20 0 1 {name=MRR l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1000 -20 0 0 {name=l39 lab=DL}
-C {lab_pin.sym} 1200 -20 0 1 {name=l40 lab=DR}
-C {lab_pin.sym} 1040 -20 0 1 {name=l41 lab=VSS}
-C {lab_pin.sym} 1160 -20 0 0 {name=l42 lab=VSS}
-C {lab_wire.sym} 920 -160 0 0 {name=l43 lab=OL}
-C {lab_wire.sym} 1280 -160 0 0 {name=l44 lab=OR}
-C {lab_pin.sym} 1780 -380 0 0 {name=l45 lab=VDD}
-C {lab_pin.sym} 1780 140 0 0 {name=l46 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -200 0 0 {name=MBP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 -20 0 0 {name=MBN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2500 -200 0 1 {name=MQP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2500 -20 0 1 {name=MQN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1920 -200 0 1 {name=l47 lab=VDD}
-C {lab_pin.sym} 2480 -200 0 0 {name=l48 lab=VDD}
-C {lab_pin.sym} 1920 -20 0 1 {name=l49 lab=VSS}
-C {lab_pin.sym} 2480 -20 0 0 {name=l50 lab=VSS}
-C {lab_wire.sym} 1920 -160 0 0 {name=l51 lab=QB}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2020 -20 0 0 {name=MSET l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2280 -20 0 1 {name=MRST l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 60 0 1 {name=MPD l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2040 -20 0 1 {name=l52 lab=VSS}
-C {lab_pin.sym} 2260 -20 0 0 {name=l53 lab=VSS}
-C {lab_pin.sym} 2380 60 0 0 {name=l54 lab=VSS}
-C {lab_pin.sym} 2000 -20 0 0 {name=l55 lab=OL}
-C {lab_pin.sym} 2300 -20 0 1 {name=l56 lab=OR}
-C {lab_pin.sym} 2420 60 0 1 {name=l57 lab=PD}
-C {lab_pin.sym} 2600 -160 0 1 {name=l58 lab=Q}
+C {lab_pin.sym} 1480 -300 0 1 {name=l38 lab=DR}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1060 -20 0 0 {name=MRL l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -20 0 1 {name=MRR l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1040 -20 0 0 {name=l39 lab=DL}
+C {lab_pin.sym} 1320 -20 0 1 {name=l40 lab=DR}
+C {lab_pin.sym} 1080 -20 0 1 {name=l41 lab=VSS}
+C {lab_pin.sym} 1280 -20 0 0 {name=l42 lab=VSS}
+C {lab_wire.sym} 920 -250 0 0 {name=l43 lab=XL}
+C {lab_wire.sym} 1440 -250 0 0 {name=l44 lab=XR}
+C {lab_wire.sym} 920 -160 0 0 {name=l45 lab=OL}
+C {lab_wire.sym} 1440 -160 0 0 {name=l46 lab=OR}
+C {lab_pin.sym} 1880 -380 0 0 {name=l47 lab=VDD}
+C {lab_pin.sym} 1880 140 0 0 {name=l48 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -200 0 0 {name=MBP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -20 0 0 {name=MBN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 -200 0 1 {name=MQP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 -20 0 1 {name=MQN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 -200 0 1 {name=l49 lab=VDD}
+C {lab_pin.sym} 2580 -200 0 0 {name=l50 lab=VDD}
+C {lab_pin.sym} 2020 -20 0 1 {name=l51 lab=VSS}
+C {lab_pin.sym} 2580 -20 0 0 {name=l52 lab=VSS}
+C {lab_wire.sym} 2020 -160 0 0 {name=l53 lab=QB}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2120 -20 0 0 {name=MSET l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2380 -20 0 1 {name=MRST l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 60 0 1 {name=MPD l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2140 -20 0 1 {name=l54 lab=VSS}
+C {lab_pin.sym} 2360 -20 0 0 {name=l55 lab=VSS}
+C {lab_pin.sym} 2480 60 0 0 {name=l56 lab=VSS}
+C {lab_pin.sym} 2100 -20 0 0 {name=l57 lab=OL}
+C {lab_pin.sym} 2400 -20 0 1 {name=l58 lab=OR}
+C {lab_pin.sym} 2520 60 0 1 {name=l59 lab=PD}
+C {lab_pin.sym} 2700 -160 0 1 {name=l60 lab=Q}
