@@ -5,15 +5,17 @@ V {}
 S {}
 E {}
 T {Reference ladder} -520 -560 0 0 0.5 0.5 {}
-T {upper end, 174 kohm from VREFP to R6} 60 -330 0 0 0.25 0.25 {}
-T {tap units, 6.48 kohm each: g/7 of\nVREF at 2.6 uA, for g = 0.118} 60 -200 0 0 0.25 0.25 {}
-T {lower end, shortened by the switch\nresistance so R3 sits at mid-reference} 60 520 0 0 0.25 0.25 {}
+T {upper end, 173 kohm from VREFP to R6} 60 -330 0 0 0.25 0.25 {}
+T {tap units, 6.47 kohm each: g/7 of
+VREF at 2.6 uA, for g = 0.118} 460 -100 0 0 0.25 0.25 {}
+T {lower end, shortened by the switch
+resistance so R3 sits at mid-reference} 460 500 0 0 0.25 0.25 {}
 T {tap decoupling, 200 fF each:
 holds the taps against
-comparator kickback} 360 -240 0 0 0.25 0.25 {}
+comparator kickback} 460 -260 0 0 0.25 0.25 {}
 T {series switch, open in PD;
 about 0.9 kohm on, so in PD
-every tap rises to VREFP} 40 640 0 0 0.25 0.25 {}
+every tap rises to VREFP} 80 630 0 0 0.25 0.25 {}
 T {PD inverter for the ladder
 switch, minimum size} -520 480 0 0 0.25 0.25 {}
 N 0 -380 0 -330 {}

@@ -16,7 +16,7 @@ v2 bottom plates are not, because their common mode is VCMO; see summer-common-m
 
 ## Ladder
 
-The ladder runs from VREFP through a 174 kohm end resistor, six 6.48 kohm tap units and a second end
+The ladder runs from VREFP through a 173 kohm end resistor, six 6.47 kohm tap units and a second end
 resistor to an nmos series switch at VREFN, which PD opens. The lower end resistor is shortened by
 the 0.9 kohm of the switch so that R3 sits at mid-reference. The taps step g/7 VREF, and the ladder
 draws 2.6 uA at the typical corner (about 2.9 uA at fast with bcs resistors). The current was
