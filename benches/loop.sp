@@ -56,6 +56,9 @@ cd1 d1 0 5f
 cd2 d2 0 5f
 
 * In power-down the phases rest in phi1 and no plate floats, so the operating point exists.
+* A 1 Tohm path from every node to ground lets the operating point converge at slow, where gmin and
+* source stepping and the transient operating point fail without it; it draws about 1 pA a node.
+.option rshunt=1e12
 .tran {period / 20} {stop}
 
 .control

@@ -49,6 +49,9 @@ vtime_period time_period 0 {period}
 vhalf half 0 {vdd / 2}
 
 * In power-down the phases rest in phi1 and no plate floats, so the operating point exists.
+* A 1 Tohm path from every node to ground lets the operating point converge at slow, where gmin and
+* source stepping and the transient operating point fail without it; it draws about 1 pA a node.
+.option rshunt=1e12
 .tran {period / 20} {stop}
 
 .control

@@ -3,7 +3,8 @@ Design review
 
 The plan of sakmod was reviewed before design work against the specification, with cases worked by hand
 at the worst corner. Each fault found is listed below with the failing case, its severity, the fix taken
-into the design and the bench or test that shows it. R11 to R13 came from a second reading of the plan.
+into the design and the bench or test that shows it. R11 to R13 came from a second reading of the plan, and R14 to R19 from the review of the first
+landing.
 Severity is *blocks* (a row cannot be met without the fix) or *risk* (a row can fail at some corner).
 
 .. list-table::
@@ -121,3 +122,52 @@ Severity is *blocks* (a row cannot be met without the fix) or *risk* (a row can 
      - A second configuration of kind analog for the drawn first integrator, with DRC, LVS and both int1
        phase-margin rows on the extracted netlist at every corner and both modes.
      - Not built yet: comes with the drawn core (listed in signoff/pending).
+   * - R14
+     - Whole-circuit transients stop with "timestep too small" at a fixed instant of each deck, most often
+       20 to 27 ns after a CLK fall where P2D rises; options only move the stop. PSP103 through OSDI has
+       no voltage limiting, so a long step across a fast edge sends Newton iterates to hundreds of volts,
+       and ngspice retries the shorter step from that failed iterate.
+     - blocks function_typical, mean_code, power, wake_time
+     - The DAC plate switches are single devices behind static gates (no series stack); the comparator
+       lost its self-timed chain (26 devices); the loop and wake benches start from the power-down
+       operating point; the logic's inputs pass through kit buffers, its output bridges drive the kit
+       buffers through 2 kohm, and HOLD takes PD through a kit OR2. Runs still stop at other edges
+       (C1 and LCLK, the P2D fall), so the fault stays open.
+     - ``loop`` bench at every corner and mode; doc/notes/loop-stop.md holds the decks, the stops and
+       the diagnostic runs. Listed in signoff/pending.
+   * - R15
+     - A loop run costs 14 to 18 s of CPU a clock at 4 MHz; 420 of the 865 MOS devices sit in the seven
+       comparators and 123 in the clock generator.
+     - blocks the CI time budget
+     - xtrtol 7 in the loop deck; comparator of 26 devices (182 for the seven) with the offset row still
+       met; clock generator of 70 devices; only measured nodes saved.
+     - README run-time table from the CI run. The tt 4 MHz loop that reached its end took 33 minutes
+       (doc/notes/dac-series-stacks.md), over the 20 minute budget; listed in signoff/pending.
+   * - R16
+     - A power-down release while CLK is high makes a runt phi1 and LCLK edge that the wake sequencer
+       counts, so the reset lasts 5.91 us at 4 MHz.
+     - risk wake_time
+     - CLK passes a gate latch that opens only while CLK is low.
+     - ``wake`` bench releases PD a quarter period after a CLK rise, prints ``clk_high_at_release``
+       and ``reset_width_us``: 6.20 us at tt, 4 MHz (doc/notes/wake-runt-edge.md).
+   * - R17
+     - The power bench carries the logic as standard cells; from a supply ramp it stopped at 66 ns, from
+       an operating point its 1 MHz run failed, so neither power row had a figure.
+     - blocks power_4mhz, power_1mhz
+     - The power bench runs the whole circuit with the standard-cell logic at trtol 1, which the kit
+       flops need to count the wake sequence.
+     - ``power`` bench at tt in both modes; figures in the README.
+   * - R18
+     - The leaf schematics were grids of devices with a label on every pin, drafted by a script, so no
+       wire showed the topology.
+     - risk every row
+     - The drafting script is removed; OTA1, the INT1 array and switches, the DAC, the comparator, the
+       ladder and the clock generator are drawn by function with wires and a reason beside each size.
+     - Read at the next review; LVS of the drawn core against these schematics comes with the layout.
+   * - R19
+     - During the 6 us of the wake both phases were low, so the summer top plates, the DAC and Cs1
+       bottom plates floated and the summer plates drifted from 0.25 V to 0.21 V against a 0.5 V
+       centre tap.
+     - risk wake_time, the first codes, robustness of whole-circuit runs
+     - HOLD parks the phases in phi1 with the summer reset, the DAC pair short and LAT low.
+     - ``wake`` bench prints ``summer_cm_to_tap_mv`` at the end of the reset: -1.0 mV at tt, 4 MHz.
