@@ -26,9 +26,36 @@ rinn inn_source inn 50
 * clock and control
 vclk clk_source 0 pulse(0 {vdd} {period / 2} 1n 1n {period / 2 - 1n} {period})
 rclk clk_source clk 50
-vpd pd_source 0 pwl(0 0 20n 0 21n {vdd})
 rpd pd_source pd 50
 rfast fast 0 50
+
+* PD for the clocked run, or held high for the latch operating point
+.param latch_start = 0
+.if (latch_start == 1)
+vpd pd_source 0 {vdd}
+.else
+vpd pd_source 0 pwl(0 0 20n 0 21n {vdd})
+.endif
+
+* Latch and flop nodes start at mid-supply for the second operating point, so that a latch that
+* can rest in a state drawing current is found. ngspice rejects the deck if a .nodeset names a
+* missing node, so only the latch outputs (ol, or) that every comparator version has are named,
+* and the SR latches start from their outputs (the therm lines).
+.if (latch_start == 1)
+.nodeset v(xdut.t0)={vdd / 2} v(xdut.xquant.xcmp0.ol)={vdd / 2} v(xdut.xquant.xcmp0.or)={vdd / 2}
+.nodeset v(xdut.t1)={vdd / 2} v(xdut.xquant.xcmp1.ol)={vdd / 2} v(xdut.xquant.xcmp1.or)={vdd / 2}
+.nodeset v(xdut.t2)={vdd / 2} v(xdut.xquant.xcmp2.ol)={vdd / 2} v(xdut.xquant.xcmp2.or)={vdd / 2}
+.nodeset v(xdut.t3)={vdd / 2} v(xdut.xquant.xcmp3.ol)={vdd / 2} v(xdut.xquant.xcmp3.or)={vdd / 2}
+.nodeset v(xdut.t4)={vdd / 2} v(xdut.xquant.xcmp4.ol)={vdd / 2} v(xdut.xquant.xcmp4.or)={vdd / 2}
+.nodeset v(xdut.t5)={vdd / 2} v(xdut.xquant.xcmp5.ol)={vdd / 2} v(xdut.xquant.xcmp5.or)={vdd / 2}
+.nodeset v(xdut.t6)={vdd / 2} v(xdut.xquant.xcmp6.ol)={vdd / 2} v(xdut.xquant.xcmp6.or)={vdd / 2}
+.nodeset v(xdut.xlogic.n_run)={vdd / 2} v(xdut.xlogic.n_pointer_0_)={vdd / 2}
+.nodeset v(xdut.xlogic.n_pointer_1_)={vdd / 2} v(xdut.xlogic.n_pointer_2_)={vdd / 2}
+.nodeset v(xdut.xlogic.n_wake_count_0_)={vdd / 2} v(xdut.xlogic.n_wake_count_1_)={vdd / 2}
+.nodeset v(xdut.xlogic.n_wake_count_2_)={vdd / 2} v(xdut.xlogic.n_wake_count_3_)={vdd / 2}
+.nodeset v(xdut.xlogic.n_wake_count_4_)={vdd / 2}
+.nodeset v(d0)={vdd / 2} v(d1)={vdd / 2} v(d2)={vdd / 2}
+.endif
 
 xdut inp inn vrefp vrefn clk pd fast d0 d1 d2 vdd vss sakmod
 cd0 d0 0 5f
@@ -74,6 +101,26 @@ else
   echo "reference_current_ua = $&iref_ua"
   echo "therm_rail_mv = $&therm_mv"
   echo "idd_ua = $&idd_ua"
+end
+
+* reload with PD held high and the latch nodes at mid-supply
+alterparam latch_start = 1
+reset
+op
+if length(i(vdd)) = 1
+  let supply = v(supply_level)
+  let idd_nodeset_ua = -i(vdd) * 1e6
+  let worst = 0
+  foreach line t0 t1 t2 t3 t4 t5 t6
+    let level = v(xdut.$line)
+    let distance = (supply - abs(2 * level - supply)) / 2
+    let worst = (worst + distance + abs(worst - distance)) / 2
+  end
+  let therm_nodeset_mv = worst * 1000
+  echo "therm_nodeset_mv = $&therm_nodeset_mv"
+  echo "idd_nodeset_ua = $&idd_nodeset_ua"
+else
+  echo "Error: no operating point from the latch nodes at mid-supply"
 end
 .endc
 .end
