@@ -43,9 +43,10 @@ vtime_period time_period 0 {period}
 vtime_stop time_stop 0 {stop}
 vhalf half 0 {vdd / 2}
 
-* The standard-cell flops need reltol = 1e-4: with the default a single step across the clock
-* edge lets the master keeper lose against the slave pass gate (see the note on flop tolerance).
-.option reltol=1e-4
+* The standard-cell flops need reltol = 1e-4 and trtol = 1. With the default trtol of 7 (this
+* deck has no XSPICE device to lower it) the wake counter dropped counts in the whole circuit,
+* because steps across the LCLK edges were too long (see the note on flop tolerance).
+.option reltol=1e-4 trtol=1
 
 * start from zero with a supply ramp, as the loop does
 .tran {period / 20} {stop} uic

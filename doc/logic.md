@@ -47,9 +47,9 @@ Both wrappers have the ports of the sakmod top level's logic instance. The libra
 written into the d_cosim wrapper as an absolute path at build time. signoff also expands $ROOT
 inside included files, because it reads every included project file into the run deck.
 
-Decks that simulate the standard-cell netlist need `.option reltol=1e-4` (or method=gear).
-With default tolerances the DOUT flops can miss a 1-to-0 capture (see
-stdcell-flop-tolerance.md).
+Decks that simulate the standard-cell netlist through clock edges need `.option reltol=1e-4
+trtol=1`. With default tolerances the flops can miss a capture (see stdcell-flop-tolerance.md and
+power-wake-count.md). A deck with an XSPICE device already runs at trtol 1.
 
 ## Verification
 

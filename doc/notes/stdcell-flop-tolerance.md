@@ -21,6 +21,6 @@ Decks that simulate the standard-cell netlist must run with `.option reltol=1e-4
 method=gear). With reltol=1e-4 the two wrappers agree on HOLD, S0..S6 and D0..D2 over every
 one of 17 clocks. The logic then draws 0.69 uA on average at 1 MHz, 1.2 V, typical.
 
-The power and power-down benches do not carry the option yet. With gear integration the power run
-stopped in the supply ramp (see power-operating-point.md); reltol=1e-4 has not been tried on the
-whole circuit. Both rows are still open.
+In the whole circuit reltol=1e-4 was not enough: the power run at the default trtol of 7 lost
+wake counts in the same way, and it needs trtol=1 as well (see power-wake-count.md). The
+power-down bench holds every flop in reset and needs neither option.
