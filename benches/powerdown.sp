@@ -104,8 +104,13 @@ else
 end
 
 * reload with PD held high and the latch nodes at mid-supply
+* This operating point adds a 1 Tohm path from every node to ground, which adds a few nA to its
+* current. Without it gmin and source stepping failed at slow, and the transient operating point
+* had not ended after 20 minutes. The option is set here because an .option card applies to both
+* loads even inside .if.
 alterparam latch_start = 1
 reset
+option rshunt=1e12
 op
 if length(i(vdd)) = 1
   let supply = v(supply_level)
