@@ -57,6 +57,29 @@ Figures of the blocks on their own benches, from `signoff sim` runs on the schem
 | quantizer thresholds, largest error | 47.6 mV at u (0.17 LSB) | `signoff sim signoff/sakmod.toml thresholds --corner slow` |
 | summer attenuation g | 0.12 | thresholds bench, tt |
 
+The power bench runs the whole circuit from a supply ramp with the logic as kit standard cells,
+so the logic's current is part of the supply figure. It averages 8 clocks that start 4 clocks
+after HOLD falls and prints dout_swing, which must be about 2 when D0 and D1 both toggle in that
+window. The power-down bench averages the supply current from 8 us to 10 us with PD high and the
+4 MHz bench clock running (idd_ua). It then reloads the circuit with PD held high and the latch
+outputs, therm lines and logic flops set to VDD/2 by .nodeset, and prints the supply current of that
+operating point (idd_nodeset_ua), so a latch that can rest in a state drawing current shows up.
+The figures below come from `signoff sim` runs on the schematics, outside CI.
+
+| run | supply | reference | power | dout_swing |
+|---|---|---|---|---|
+| `power --corner tt --at fast=1` (4 MHz) | 132.2 uW | 4.83 uW | 137.0 uW | 2.15 |
+| `power --corner tt --at fast=0` (1 MHz) | 35.6 uW | 3.19 uW | 38.8 uW | 2.15 |
+
+| run | idd_ua | idd_nodeset_ua | therm lines from a rail |
+|---|---|---|---|
+| `powerdown --corner tt` | 0.045 uA | 0.044 uA | under 0.2 uV |
+| `powerdown --corner slow` | 0.0050 uA | 0.0038 uA | under 0.1 uV |
+| `powerdown --corner fast` | 1.39 uA | 1.37 uA | under 10 uV |
+
+The operating point from VDD/2 adds a 1 Tohm path from every node to ground, which adds about
+1 nA to idd_nodeset_ua at tt, because gmin and source stepping fail at slow without it.
+
 ## Ports
 
 | port | dir | description |
