@@ -77,8 +77,8 @@ The figures below come from `signoff sim` runs on the schematics, outside CI.
 | `powerdown --corner slow` | 0.0050 uA | 0.0038 uA | under 0.1 uV |
 | `powerdown --corner fast` | 1.39 uA | 1.37 uA | under 10 uV |
 
-The operating point from VDD/2 adds a 1 Tohm path from every node to ground, which adds about
-1 nA to idd_nodeset_ua at tt, because gmin and source stepping fail at slow without it.
+The operating point from VDD/2 is taken with a 1 Tohm path from every node to ground, without
+which gmin and source stepping fail at slow. The paths add about 1.3 nA to idd_nodeset_ua at tt.
 
 ## Ports
 
