@@ -15,6 +15,6 @@ stepping methods do not converge from every start.
 
 ## Fix
 
-Not made yet. The next try is the loop's start (ramp with the d_cosim logic) with the standard
-cells given a defined start through a short PD pulse during the ramp. The miss is listed in
-signoff/pending.
+The bench starts from zero with a supply ramp and uic, as the loop does, with PD raised at 220 ns so
+the standard-cell flops see a reset before the release. It needs no operating point. With trtol 1
+(see power-wake-count.md) the tt runs in both modes reach their end; the figures are in the README.
