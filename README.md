@@ -64,7 +64,9 @@ window. The power-down bench averages the supply current from 8 us to 10 us with
 4 MHz bench clock running (idd_ua). It then reloads the circuit with PD held high and the latch
 outputs, therm lines and logic flops set to VDD/2 by .nodeset, and prints the supply current of that
 operating point (idd_nodeset_ua), so a latch that can rest in a state drawing current shows up.
-The figures below come from `signoff sim` runs on the schematics, outside CI.
+The figures below come from `signoff sim` runs on the schematics, outside CI. A tt power run took
+about 20 minutes of wall time at 4 MHz and about 14 minutes at 1 MHz on the shared machine, far
+over the 3 minutes that the budget allows a bench other than the loop.
 
 | run | supply | reference | power | dout_swing |
 |---|---|---|---|---|
