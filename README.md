@@ -72,6 +72,7 @@ over the 3 minutes that the budget allows a bench other than the loop.
 |---|---|---|---|---|
 | `power --corner tt --at fast=1` (4 MHz) | 132.2 uW | 4.83 uW | 137.0 uW | 2.15 |
 | `power --corner tt --at fast=0` (1 MHz) | 35.6 uW | 3.19 uW | 38.8 uW | 2.15 |
+| `power --corner slow --at fast=1` (4 MHz, no limit) | 70.2 uW | 4.84 uW | 75.1 uW | 2.22 |
 
 | run | idd_ua | idd_nodeset_ua | therm lines from a rail |
 |---|---|---|---|
