@@ -58,6 +58,32 @@ Figures of the blocks on their own benches, from `signoff sim` runs on the schem
 | quantizer thresholds, largest error | 20.1 mV at u (0.07 LSB) | `signoff sim signoff/sakmod.toml thresholds --corner slow` |
 | attenuation g that the comparators see | 0.118 | thresholds bench, tt |
 
+The power bench runs the whole circuit from a supply ramp with the logic as kit standard cells,
+so the logic's current is part of the supply figure. It averages 8 clocks that start 4 clocks
+after HOLD falls and prints dout_swing, which must be about 2 when D0 and D1 both toggle in that
+window. The power-down bench averages the supply current from 8 us to 10 us with PD high and the
+4 MHz bench clock running (idd_ua). It then reloads the circuit with PD held high and the latch
+outputs, therm lines and logic flops set to VDD/2 by .nodeset, and prints the supply current of that
+operating point (idd_nodeset_ua), so a latch that can rest in a state drawing current shows up.
+The figures below come from `signoff sim` runs on the schematics, outside CI. A tt power run took
+about 20 minutes of wall time at 4 MHz and about 14 minutes at 1 MHz on the shared machine, far
+over the 3 minutes that the budget allows a bench other than the loop.
+
+| run | supply | reference | power | dout_swing |
+|---|---|---|---|---|
+| `power --corner tt --at fast=1` (4 MHz) | 132.2 uW | 4.83 uW | 137.0 uW | 2.15 |
+| `power --corner tt --at fast=0` (1 MHz) | 35.6 uW | 3.19 uW | 38.8 uW | 2.15 |
+| `power --corner slow --at fast=1` (4 MHz, no limit) | 70.2 uW | 4.84 uW | 75.1 uW | 2.22 |
+
+| run | idd_ua | idd_nodeset_ua | therm lines from a rail |
+|---|---|---|---|
+| `powerdown --corner tt` | 0.045 uA | 0.044 uA | under 0.2 uV |
+| `powerdown --corner slow` | 0.0050 uA | 0.0038 uA | under 0.1 uV |
+| `powerdown --corner fast` | 1.39 uA | 1.37 uA | under 10 uV |
+
+The operating point from VDD/2 is taken with a 1 Tohm path from every node to ground, without
+which gmin and source stepping fail at slow. The paths add about 1.3 nA to idd_nodeset_ua at tt.
+
 ## Ports
 
 | port | dir | description |
