@@ -50,7 +50,7 @@ proc cosim {library stdcell} {
     set analog_out {}
     set driven_out {}
     foreach name $inputs {
-        lappend buffered_in [string tolower $name]_b
+        lappend buffered_in [expr {$name eq "LCLK" ? "LCLK" : "[string tolower $name]_b"}]
         lappend digital_in [string tolower $name]_d
     }
     foreach name $outputs {
@@ -64,9 +64,14 @@ proc cosim {library stdcell} {
     lappend lines ""
     lappend lines ".subckt sakmod_logic $ports"
     lappend lines ""
+    # LCLK comes from the clock generator's own inverter at full swing and goes to the bridge
+    # as it is: a kit buffer on it made the fastest edge at the start of phi1, where loop runs
+    # stopped (see the note on whole-circuit stops).
     lappend lines "* kit buffers take the analog inputs"
     foreach name $inputs node $buffered_in {
-        lappend lines "xin_[string tolower $name] $node $name VDD VSS sg13g2_buf_1"
+        if {$name ne "LCLK"} {
+            lappend lines "xin_[string tolower $name] $node $name VDD VSS sg13g2_buf_1"
+        }
     }
     lappend lines ""
     lappend lines "* bridges and the logic"

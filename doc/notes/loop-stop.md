@@ -64,4 +64,24 @@ stretch:
 
 ## Runs
 
-(filled in from the runs of the fixed circuit)
+The DAC change alone, with the old comparator, took the tt 4 MHz loop to its end for the first time
+(mean_error_pct 0.1222, 33 minutes, see the note on the DAC series stacks). With every change above
+(commit d6e6c82, `signoff sim signoff/sakmod.toml loop --corner C --at fast=0,1`, schematic) the runs
+still stop:
+
+| corner | 1 MHz | 4 MHz |
+|---|---|---|
+| tt | 43.03 us, 28 ns after a CLK fall | 13.28 us, 27 ns after a CLK fall |
+| slow | operating point failed (before the 1 Tohm shunt) | operating point failed (before the 1 Tohm shunt) |
+| fast | 41.03 us, 26 ns after a CLK fall | 19.78 us, 26 ns after a CLK fall |
+
+With the shunt the slow 4 MHz run starts and stops at 8.03 us. The failed slow operating point shows
+the mechanism directly: ngspice's last iterate holds NaN on every node but the sources.
+
+The stops have moved from the DAC to other edges of the same instants. The tt 4 MHz run took steps of
+0.04 to 0.2 ns for 3 ns after the CLK fall, then doubled them to 3.4 to 4 ns during the quiet 20 ns
+before P2D, where the LAT fall, the DAC gates and the summer reset meet. The DAC runs stopped at the C1
+and LCLK edge instead, where the clock generator, the logic's input buffer on LCLK and the d_cosim
+logic switch. Breakpoints every 2 ns from 12 to 42 ns after each CLK fall (four pulse sources in a copy
+of the deck) only moved the stops again (tt 4 MHz at 9.25 us, fast 1 MHz at 53.5 us, a CLK rise), so
+the long step is not confined to one window, and the fault stays open in signoff/pending.
