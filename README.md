@@ -65,7 +65,8 @@ window. The power-down bench averages the supply current from 8 us to 10 us with
 4 MHz bench clock running (idd_ua). It then reloads the circuit with PD held high and the latch
 outputs, therm lines and logic flops set to VDD/2 by .nodeset, and prints the supply current of that
 operating point (idd_nodeset_ua), so a latch that can rest in a state drawing current shows up.
-The figures below come from `signoff sim` runs on the schematics, outside CI. A tt power run took
+The figures below come from `signoff sim` runs on the schematics, outside CI, with the comparator
+and DAC of commit 62068a5, before their redesign. A tt power run took
 about 20 minutes of wall time at 4 MHz and about 14 minutes at 1 MHz on the shared machine, far
 over the 3 minutes that the budget allows a bench other than the loop.
 
@@ -74,12 +75,14 @@ over the 3 minutes that the budget allows a bench other than the loop.
 | `power --corner tt --at fast=1` (4 MHz) | 132.2 uW | 4.83 uW | 137.0 uW | 2.15 |
 | `power --corner tt --at fast=0` (1 MHz) | 35.6 uW | 3.19 uW | 38.8 uW | 2.15 |
 | `power --corner slow --at fast=1` (4 MHz, no limit) | 70.2 uW | 4.84 uW | 75.1 uW | 2.22 |
+| `power --corner fast --at fast=1` (4 MHz, no limit) | 226.4 uW | 4.91 uW | 231.3 uW | 2.11 |
 
 | run | idd_ua | idd_nodeset_ua | therm lines from a rail |
 |---|---|---|---|
 | `powerdown --corner tt` | 0.045 uA | 0.044 uA | under 0.2 uV |
 | `powerdown --corner slow` | 0.0050 uA | 0.0038 uA | under 0.1 uV |
 | `powerdown --corner fast` | 1.39 uA | 1.37 uA | under 10 uV |
+| `powerdown --corner fast`, redesigned comparator and DAC | 1.16 uA | 1.14 uA | under 10 uV |
 
 The operating point from VDD/2 is taken with a 1 Tohm path from every node to ground, without
 which gmin and source stepping fail at slow. The paths add about 1.3 nA to idd_nodeset_ua at tt.
