@@ -2,7 +2,8 @@
 
 ## What failed
 
-`signoff sim signoff/sakmod.toml wake --corner fast --at fast=1` (schematic) stopped at 9.253 us with
+`signoff sim signoff/sakmod.toml wake --corner fast --at fast=1` (schematic, circuit and wake bench
+of commit 62068a5, which start from a supply ramp and release PD at 2.44 us) stopped at 9.253 us with
 "Timestep too small ... timestep = 1.5625e-20: cause unrecorded". The stop is 0.62 us after the end
 of the integrator reset and 3 ns after a clock fall, where phi1 ends and phi2 starts. The run
 therefore gives no wake figure. The slow runs in both modes and the fast 1 MHz run reached their end.
