@@ -82,6 +82,8 @@ over the 3 minutes that the budget allows a bench other than the loop.
 | `powerdown --corner tt` | 0.045 uA | 0.044 uA | under 0.2 uV |
 | `powerdown --corner slow` | 0.0050 uA | 0.0038 uA | under 0.1 uV |
 | `powerdown --corner fast` | 1.39 uA | 1.37 uA | under 10 uV |
+| `powerdown --corner tt`, redesigned comparator and DAC | 0.032 uA | 0.030 uA | under 0.1 uV |
+| `powerdown --corner slow`, redesigned comparator and DAC | 0.0039 uA | 0.0026 uA | under 0.1 uV |
 | `powerdown --corner fast`, redesigned comparator and DAC | 1.16 uA | 1.14 uA | under 10 uV |
 
 The operating point from VDD/2 is taken with a 1 Tohm path from every node to ground, without
