@@ -76,7 +76,7 @@ still stop:
 | fast | 41.03 us, 26 ns after a CLK fall | 19.78 us, 26 ns after a CLK fall |
 
 With the shunt the slow 4 MHz run starts and stops at 8.03 us. The failed slow operating point shows
-the mechanism directly: ngspice's last iterate holds NaN on every node but the sources.
+the mechanism directly: ngspice's last iterate holds NaN on the reference, input and analog nodes.
 
 The stops have moved from the DAC to other edges of the same instants. The tt 4 MHz run took steps of
 0.04 to 0.2 ns for 3 ns after the CLK fall, then doubled them to 3.4 to 4 ns during the quiet 20 ns
@@ -85,3 +85,20 @@ and LCLK edge instead, where the clock generator, the logic's input buffer on LC
 logic switch. Breakpoints every 2 ns from 12 to 42 ns after each CLK fall (four pulse sources in a copy
 of the deck) only moved the stops again (tt 4 MHz at 9.25 us, fast 1 MHz at 53.5 us, a CLK rise), so
 the long step is not confined to one window, and the fault stays open in signoff/pending.
+
+The same decks at commit f2e0939, which also feed LCLK to the logic's bridge without a kit buffer,
+stop at tt 1 MHz 65.02 us, tt 4 MHz 30.02 us, slow 13.03 us and 18.28 us, fast 9.03 us in both modes.
+The two tt stops come where the step has doubled to 4.2 to 4.7 ns, 24 to 25 ns after a CLK fall. The
+wake bench reaches its end in five of six runs and stops at slow, 4 MHz (7.78 us).
+
+A copy of the tt decks of commit d6e6c82 with `.option reltol=1e-4` had not stopped after 55 minutes
+of CPU in either mode and was ended unfinished, so that tolerance is both unproven and over the
+run-time budget. The power bench, which carries the logic as standard cells at reltol 1e-4 and trtol 1,
+reaches its end at tt in both modes, over 13 and 29 clocks.
+
+## Open
+
+A whole-loop run needs a step at each fast edge short enough that the first Newton iterate stays
+near the solution. In the decks above the step grows to 4 ns in the quiet stretch before P2D and
+meets the P2D, LAT and DAC edges there. The rows function_typical, mean_code and wake_time stay in
+signoff/pending.
