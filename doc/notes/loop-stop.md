@@ -91,7 +91,7 @@ stop at tt 1 MHz 65.02 us, tt 4 MHz 30.02 us, slow 13.03 us and 18.28 us, fast 9
 The two tt stops come where the step has doubled to 4.2 to 4.7 ns, 24 to 25 ns after a CLK fall. The
 wake bench reaches its end in five of six runs and stops at slow, 4 MHz (7.78 us).
 
-A copy of the tt decks of commit d6e6c82 with `.option reltol=1e-4` had not stopped after 55 minutes
+A copy of the tt decks of commit d6e6c82 with `.option reltol=1e-4` had not stopped after 51 minutes
 of CPU in either mode and was ended unfinished, so that tolerance is both unproven and over the
 run-time budget. The power bench, which carries the logic as standard cells at reltol 1e-4 and trtol 1,
 reaches its end at tt in both modes, over 13 and 29 clocks.
