@@ -149,14 +149,15 @@ Severity is *blocks* (a row cannot be met without the fix) or *risk* (a row can 
      - risk wake_time
      - CLK passes a gate latch that opens only while CLK is low.
      - ``wake`` bench releases PD a quarter period after a CLK rise, prints ``clk_high_at_release``
-       and ``reset_width_us``: 6.20 us at tt, 4 MHz (doc/notes/wake-runt-edge.md).
+       and ``reset_width_us``: 6.20 us at 4 MHz and 6.76 us at 1 MHz (CI run of commit c58ed03).
    * - R17
      - The power bench carries the logic as standard cells; from a supply ramp it stopped at 66 ns, from
        an operating point its 1 MHz run failed, so neither power row had a figure.
      - blocks power_4mhz, power_1mhz
-     - The power bench runs the whole circuit with the standard-cell logic at trtol 1, which the kit
-       flops need to count the wake sequence.
-     - ``power`` bench at tt in both modes; figures in the README.
+     - The power bench runs the whole circuit with the standard-cell logic at reltol 1e-4 and trtol 1,
+       which the kit flops need to count the wake sequence.
+     - ``power`` bench at tt in both modes: 131.6 uW at 4 MHz and 37.4 uW at 1 MHz in the CI run of
+       commit c58ed03.
    * - R18
      - The leaf schematics were grids of devices with a label on every pin, drafted by a script, so no
        wire showed the topology.
@@ -170,4 +171,5 @@ Severity is *blocks* (a row cannot be met without the fix) or *risk* (a row can 
        centre tap.
      - risk wake_time, the first codes, robustness of whole-circuit runs
      - HOLD parks the phases in phi1 with the summer reset, the DAC pair short and LAT low.
-     - ``wake`` bench prints ``summer_cm_to_tap_mv`` at the end of the reset: -1.0 mV at tt, 4 MHz.
+     - ``wake`` bench prints ``summer_cm_to_tap_mv`` at the end of the reset: -0.78 mV at tt, 4 MHz, and within
+       0.8 mV in the five runs that reach their end (CI run of commit c58ed03).

@@ -21,30 +21,36 @@ that sets the full scale. A pin selects a 1 MHz clock at low bias or a 4 MHz clo
 
 ## Results
 
-The figures below come from one `signoff run signoff/sakmod.toml` in a clean clone of commit ed0d7d1
-(the CI run of 2026-12-23), on the schematics with estimated wire loads; nothing here is extracted
-or from a model yet. Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast
-(ff, 1.32 V, 85 C, bcs passives); modes are 1 MHz (FAST low) and 4 MHz (FAST high).
+The figures below come from one `signoff run signoff/sakmod.toml` in a clean clone of commit c58ed03
+(the CI run of 2026-12-23, `.ci/run`), on the schematics with estimated wire loads; nothing here is
+extracted or from a model yet. Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives)
+and fast (ff, 1.32 V, 85 C, bcs passives); modes are 1 MHz (FAST low) and 4 MHz (FAST high).
 
 | row | limit | result | where | status |
 |---|---|---|---|---|
-| function_typical, mean code at tt | 0.5 % FS | no figure: the 1 MHz run stopped at 34.0 us with "timestep too small"; the 4 MHz run stopped at 33.3 us | tt, both modes | not met |
-| mean_code, every corner | 0.5 % FS | no figure: runs stopped with "timestep too small" (see signoff/pending) | all | not met |
-| wake_time | 10 us | 5.9 to 7.0 us in five runs; the slow 4 MHz run stopped at 16.0 us | all, both modes | not met (voided run) |
+| function_typical, mean code at tt | 0.5 % FS | no figure: the 1 MHz run stopped at 65.0 us with "timestep too small", the 4 MHz run at 30.0 us | tt, both modes | not met |
+| mean_code, every corner | 0.5 % FS | no figure: every run stopped with "timestep too small" (slow 13.0 and 18.3 us, fast 9.03 us) | all | not met |
+| wake_time | 10 us | 6.32 us (4 MHz) and 7.26 us (1 MHz) in five runs; the slow 4 MHz run stopped at 7.78 us | all, both modes | not met (voided run) |
 | bias_startup, ramp over release | 0.98 to 1.02 | 1.000 | all, both modes | met |
-| int1_pm_dm | 55 deg | 72.6 deg (fast, 4 MHz) | all, both modes, lower of phi1 and phi2 | met |
-| int1_pm_cm | 55 deg | 88.5 deg (slow, 4 MHz) | all, both modes | met |
+| int1_pm_dm | 55 deg | 72.5 deg (fast, 4 MHz) | all, both modes, lower of phi1 and phi2 | met |
+| int1_pm_cm | 55 deg | 88.7 deg (slow, 4 MHz) | all, both modes | met |
 | int2_pm_dm | 55 deg | 75.9 deg (fast, 4 MHz) | all, both modes | met |
 | int2_pm_cm | 55 deg | 82.0 deg (slow, 4 MHz) | all, both modes | met |
-| comparator_offset, 3 sigma about the mean | 40 mV | -14.3 mV (mean -1.1 mV, sigma 4.4 mV) | tt, 30 mismatch samples | met |
-| power_4mhz | 220 uW | no figure: the run stopped at 4.0 us with "timestep too small" | tt | not met |
-| power_1mhz | 80 uW | no figure: the operating point failed | tt | not met |
-| powerdown_current | 2 uA | 1.46 uA at fast, 0.04 uA at tt; no figure at slow, where the operating point failed | all | not met (slow) |
+| comparator_offset, 3 sigma about the mean | 40 mV | -15.1 mV (from -15.1 to 14.4 mV) | tt, 30 mismatch samples | met |
+| power_4mhz | 220 uW | 131.6 uW, logic as standard cells | tt | met |
+| power_1mhz | 80 uW | 37.4 uW, logic as standard cells | tt | met |
+| powerdown_current | 2 uA | 1.16 uA at fast, 0.032 uA at tt, 0.0039 uA at slow; from latch nodes at VDD/2 1.14, 0.030 and 0.0026 uA | all | met |
 | dwa_equation, mismatches | 0 | 0 | logic bench | met |
 | dwa_shaping, usage integral | 1.0 element | 0.857 | logic bench | met |
 | logic_reset, unknown outputs | 0 | 0 | Icarus reset test | met |
 | sndr_1mhz, sndr_4mhz, model_agreement | | the real-number model is not built yet | | open |
 | flow_violations, slack_slow, slack_fast | | the logic's flow is not set up yet | | open |
+
+The whole-circuit stops are explained in doc/notes/loop-stop.md. Outside CI, the tt 4 MHz loop with
+the new DAC and the previous comparator reached its end once, with a worst level error of
+0.1222 % FS (doc/notes/dac-series-stacks.md). The same CI wake runs give a reset of 6.20 us at
+4 MHz and 6.76 us at 1 MHz after a release during CLK high, with the summer top plates within
+0.8 mV of the ladder centre tap when the reset ends.
 
 Figures of the blocks on their own benches, from `signoff sim` runs on the schematics:
 
@@ -133,27 +139,28 @@ CI (`.ci/run`) installs the Debian packages it uses and runs `make check` with a
 | spice/ | assemblies sakmod_int1, sakmod_int2, sakmod_quantizer and the top level sakmod |
 | rtl/ | sakmod_logic.sv (DWA pointer, selection, wake sequencer, DOUT) and its builds (logic.mk) |
 | benches/ | ngspice decks and the DWA testbench (dwa.tcl) |
-| scripts/ | loop decoder (loop_decode.tcl) and the loop bench's measurement (loop_post.tcl) |
+| scripts/ | loop decoder (loop_decode.tcl), the loop bench's measurement (loop_post.tcl) and a bench run at a crossing (crossing.tcl) |
 | tests/ | tcltest tests of the decoder (cases/ holds their inputs) and the planted faults (faults/) |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | block guides, the review table (design_review.rst) and notes on design failures (notes/) |
+| doc/ | block guides, the review table (design_review.rst), the runs at the crossings of the ranges (crossings.md) and notes on design failures (notes/) |
 
 ## Run times
 
-Wall time of one single-threaded run in the CI run of commit ed0d7d1, with 8 cores shared by up to
+Wall time of one single-threaded run in the CI run of commit c58ed03, with 8 cores shared by up to
 ten runs, so a run on an idle core is shorter. A run that stopped early shows the time to its stop.
 
 | bench | tt, 1 MHz | tt, 4 MHz | slow, 1 MHz | slow, 4 MHz |
 |---|---|---|---|---|
-| loop | 403 s (stopped at 34.0 us) | 1448 s (stopped at 33.3 us) | 716 s (stopped at 61.0 us) | 279 s (stopped at 9.03 us) |
-| wake | 174 s | 636 s | 163 s | 608 s (stopped at 16.0 us) |
-| stability | 28 s | 36 s | 26 s | 39 s |
+| loop | 235 s (stopped at 65.0 us) | 368 s (stopped at 30.0 us) | 45 s (stopped at 13.0 us) | 237 s (stopped at 18.3 us) |
+| wake | 85 s | 289 s | 84 s | 74 s (stopped at 7.78 us) |
+| stability | 33 s | 47 s | 37 s | 55 s |
 | startup | 4 s | 4 s | 4 s | 4 s |
-| power (tt only) | 58 s (operating point failed) | 210 s (stopped at 4.0 us) | | |
-| powerdown (no mode) | 139 s at tt | | 195 s (operating point failed) | |
-| comparator (tt only) | 21 to 23 s a sample, 30 samples | | | |
+| power (tt only) | 713 s | 1026 s | | |
+| powerdown (no mode) | 93 s at tt | | 252 s | |
+| comparator (tt only) | about 9 s a sample, 30 samples | | | |
 | dwa (no corners) | 6 s | | | |
 
-A loop run needs 8 to 20 s of CPU a clock, so a whole run of about 480 clocks takes over an hour and
-misses its budget of 10 minutes by far; doc/notes/loop-runtime.md gives the cause, and the miss is
-listed in signoff/pending.
+The whole `.ci/run` took about 24 minutes, most of it the two power runs, because every loop run
+stopped early. The one loop run that reached its end, outside CI, took 33 minutes at tt, 4 MHz, over
+the 20 minute budget; doc/notes/loop-runtime.md gives the cost, and the miss is listed in
+signoff/pending.

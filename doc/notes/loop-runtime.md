@@ -31,13 +31,12 @@ defaults.
 
 ## Still open
 
-The loop run remains far over its 10 minute budget; the measured times are in the README's run-time
-table and the miss is listed in signoff/pending. The remaining cost is the number of edge events a
-clock (seven comparators resolving at different times, their SR latches, the clock generator's
-phases and the DAC drivers) times about 700 PSP devices.
+The loop decks now run at xtrtol 7 (the usual trtol), start from the power-down operating point and
+save only the measured nodes. The lean comparator cuts the seven comparators from 420 to 182 devices,
+the clock generator has 70 and the DAC 130, so the analog cells hold 574 MOS devices in place of 762.
 
-The lean comparator (see quantizer.md) cuts the seven comparators from 420 to 182 devices, and the
-clock generator grows from 64 to 70, so the analog cells hold 530 MOS devices in place of 762. Its
-second stage has no clock, and the comparators return to precharge on the shared LAT edge instead
-of each on its own DONE chain. The loop bench has not been rerun with it yet. The wake deck at tt,
-4 MHz ran through in 250 s of wall time with one other run on the machine.
+The one loop run that reached its end (tt, 4 MHz, the new DAC with the old comparator, outside CI) took
+33 minutes of wall time: 2065 s of analysis, 57433 accepted and 14583 rejected points and 7.0 Newton
+iterations a point (see the note on the DAC series stacks). That is over the 20 minute budget. The
+runs of the current circuit stop before their end (see the note on whole-circuit stops), so their
+run time is not known, and the miss stays in signoff/pending.
