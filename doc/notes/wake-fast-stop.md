@@ -22,4 +22,7 @@ whole-circuit stops listed in the loop notes, which sit at the phase edges and t
 
 ## Fix
 
-None yet. The row stays in signoff/pending.
+None that removes the cause, which is that of every whole-circuit stop (see the note on whole-circuit
+stops). With the lean comparator, the DAC with static gates and the bench started from the power-down
+operating point, the fast 4 MHz run reaches its end (6.32 us) and the slow 4 MHz run stops instead,
+at 7.78 us (CI run of commit c58ed03). The row stays in signoff/pending.
