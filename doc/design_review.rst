@@ -142,7 +142,9 @@ Severity is *blocks* (a row cannot be met without the fix) or *risk* (a row can 
      - xtrtol 7 in the loop deck; comparator of 26 devices (182 for the seven) with the offset row still
        met; clock generator of 70 devices; only measured nodes saved.
      - README run-time table from the CI run. The tt 4 MHz loop that reached its end took 33 minutes
-       (doc/notes/dac-series-stacks.md), over the 20 minute budget; listed in signoff/pending.
+       (doc/notes/dac-series-stacks.md), over the 20 minute budget; listed in signoff/pending. In a
+       loop deck run outside CI the lean comparator does not let the loop follow its input, where the
+       former comparator does (doc/notes/loop-stop.md); listed in signoff/pending.
    * - R16
      - A power-down release while CLK is high makes a runt phi1 and LCLK edge that the wake sequencer
        counts, so the reset lasts 5.91 us at 4 MHz.

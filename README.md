@@ -48,7 +48,10 @@ and fast (ff, 1.32 V, 85 C, bcs passives); modes are 1 MHz (FAST low) and 4 MHz 
 
 The whole-circuit stops are explained in doc/notes/loop-stop.md. Outside CI, the tt 4 MHz loop with
 the new DAC and the previous comparator reached its end once, with a worst level error of
-0.1222 % FS (doc/notes/dac-series-stacks.md). The same CI wake runs give a reset of 6.20 us at
+0.1222 % FS (doc/notes/dac-series-stacks.md). With the lean comparator that this commit carries, a copy of the tt 4 MHz deck
+with a largest step of 1 ns reached its end but did not follow the input (decoded -0.90, -0.65 and
++0.88 of full scale for -0.55, +0.08 and +0.62), while the former comparator in the same deck follows
+it; this regression is open in signoff/pending (comparator-loop). The same CI wake runs give a reset of 6.20 us at
 4 MHz and 6.76 us at 1 MHz after a release during CLK high, with the summer top plates within
 0.8 mV of the ladder centre tap when the reset ends.
 

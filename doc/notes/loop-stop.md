@@ -96,6 +96,28 @@ of CPU in either mode and was ended unfinished, so that tolerance is both unprov
 run-time budget. The power bench, which carries the logic as standard cells at reltol 1e-4 and trtol 1,
 reaches its end at tt in both modes, over 13 and 29 clocks.
 
+## Loop function with the lean comparator
+
+Two copies of the tt decks of commit c58ed03 with a largest step of 2 ns or 1 ns, run outside CI,
+show that the largest step moves the stops too (4 MHz at 2 ns: 35.00 us, 2.2 ns after a CLK fall;
+1 MHz at 2 ns: 275.03 us), but the 4 MHz copy at 1 ns reached its end in 1747 s of CPU. Its codes do
+not follow the input: the decoded levels are -0.90, -0.65 and +0.88 of full scale for inputs of
+-0.55, +0.08 and +0.62, and v1 swings up to 0.83 V from VCMO, with runs of code 0 or 7 over ten
+cycles and more. The 1 MHz copy gave -0.61 for -0.55 in its first level, with v1 up to 0.88 V.
+
+The same 4 MHz deck cut to 22 us, once with the lean comparator and once with the former 60-device
+comparator in its place (nothing else changed), gave:
+
+| comparator | mean level over 50 cycles (input -0.55) | v1 peak from VCMO |
+|---|---|---|
+| lean, 26 devices | -0.691, ending in a run of code 0 | 0.818 V |
+| former, 60 devices | -0.549 | 0.288 V |
+
+So the lean comparator, or the LAT timing that came with it, breaks the loop, although its own
+offset, threshold and clock generator benches are met. Its cause is not found yet. The next step is
+to find it on the 22 us deck (comparator decisions against the summer voltage at LAT rise), or to go
+back to the former comparator.
+
 ## Open
 
 A whole-loop run needs a step at each fast edge short enough that the first Newton iterate stays
