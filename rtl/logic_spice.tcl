@@ -49,9 +49,20 @@ proc cosim {library stdcell} {
     set digital_out {}
     set analog_out {}
     set driven_out {}
+    set input_buffers {}
+
+    # LCLK comes from the clock generator's own inverter at full swing and goes to the bridge
+    # as it is: a kit buffer on it made the fastest edge at the start of phi1, where loop runs
+    # stopped (see the note on whole-circuit stops).
     foreach name $inputs {
-        lappend buffered_in [expr {$name eq "LCLK" ? "LCLK" : "[string tolower $name]_b"}]
-        lappend digital_in [string tolower $name]_d
+        set lower [string tolower $name]
+        if {$name eq "LCLK"} {
+            lappend buffered_in $name
+        } else {
+            lappend buffered_in ${lower}_b
+            lappend input_buffers "xin_$lower ${lower}_b $name VDD VSS sg13g2_buf_1"
+        }
+        lappend digital_in ${lower}_d
     }
     foreach name $outputs {
         lappend digital_out [string tolower $name]_d
@@ -64,15 +75,8 @@ proc cosim {library stdcell} {
     lappend lines ""
     lappend lines ".subckt sakmod_logic $ports"
     lappend lines ""
-    # LCLK comes from the clock generator's own inverter at full swing and goes to the bridge
-    # as it is: a kit buffer on it made the fastest edge at the start of phi1, where loop runs
-    # stopped (see the note on whole-circuit stops).
     lappend lines "* kit buffers take the analog inputs"
-    foreach name $inputs node $buffered_in {
-        if {$name ne "LCLK"} {
-            lappend lines "xin_[string tolower $name] $node $name VDD VSS sg13g2_buf_1"
-        }
-    }
+    lappend lines {*}$input_buffers
     lappend lines ""
     lappend lines "* bridges and the logic"
     # The kit buffers switch at their own levels and give full swing, so one threshold at VDD/2
