@@ -61,6 +61,10 @@ stretch:
   corner, and no run passes through a ramp where every device is below threshold.
 - The logic's inputs pass through kit buffers, so the bridge sees full-swing edges, and each output
   bridge drives its kit buffer through 2 kohm, so no ideal ramp meets a gate.
+- HOLD takes PD through a kit OR2. At the first operating point from power-down the d_cosim outputs
+  still read 0, so HOLD was low and the phases were not parked there (tt runs, commit d6e6c82); the
+  standard-cell logic, reset by PD, holds HOLD high, and the OR2 makes the d_cosim wrapper do the same.
+  It alone did not let the slow operating point converge; the 1 Tohm shunt did.
 
 ## Runs
 
