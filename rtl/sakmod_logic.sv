@@ -30,7 +30,7 @@ module sakmod_logic (
 
   // wake sequencer and pointer
   // PD resets every register to zero, which is the idle state (hold, pointer 0). The
-  // d_cosim model starts at zero and sees no edge on a PD that is high at time 0.
+  // XSPICE flops of the whole-circuit benches also start at zero.
   always_ff @(posedge lclk or posedge pd) begin
     if (pd) begin
       run        <= 1'b0;
