@@ -44,7 +44,7 @@ cl_rstb RSTB VSS 20f
 
 .control
 set num_threads=1
-save v(VDD) v(CLK) v(PD) v(HOLD) v(P1) v(P1E) v(P2) v(P2E) v(P2D) v(LAT) v(LCLK) v(C2) i(vdd)
+save v(VDD) v(CLK) v(PD) v(HOLD) v(P1) v(P1E) v(P2) v(P2E) v(P2D) v(LAT) v(LCLK) v(C2) v(RST) i(vdd)
 echo "clkgen: running 5 us at 4 MHz"
 tran 0.2n 5u
 
@@ -145,6 +145,14 @@ let hold_after_lclk = (t_hold_fall - t_lclk_hold)*1e9
 let hold_to_p2e = (t_p2e_release - t_hold_fall)*1e9
 let lat_before_p1_end = (t_p1_release - t_lat_release)*1e9
 
+* the integrators stay in reset through the first phi2 after HOLD falls (its decision came from
+* a summer reset at the input) and are released at the next phi1
+meas tran t_p2_first when v(P2)=$&mid_level fall=1 td=2.99u > /dev/null
+meas tran t_rst_release when v(RST)=$&mid_level fall=1 td=2.99u > /dev/null
+meas tran t_p1_second when v(P1)=$&mid_level rise=1 td=2.99u > /dev/null
+let rst_after_p2_ns = (t_rst_release - t_p2_first)*1e9
+let rst_after_p1_ns = (t_rst_release - t_p1_second)*1e9
+
 echo "nonoverlap_ns = $&nonoverlap"
 echo "phi2d_gap_ns = $&phi2d_gap"
 echo "phi2d_delay_ns = $&phi2d_delay"
@@ -167,5 +175,7 @@ echo "hold_c2_edges = $&c2_edges"
 echo "hold_after_lclk_ns = $&hold_after_lclk"
 echo "hold_to_p2e_ns = $&hold_to_p2e"
 echo "lat_before_p1_end_ns = $&lat_before_p1_end"
+echo "rst_after_p2_ns = $&rst_after_p2_ns"
+echo "rst_after_p1_ns = $&rst_after_p1_ns"
 .endc
 .end

@@ -3,7 +3,7 @@
 .include $ROOT/spice/sakmod_int1.spice
 .include $ROOT/spice/sakmod_int2.spice
 .include $ROOT/spice/sakmod_quantizer.spice
-.include $ROOT/build/logic/sakmod_logic_cosim.spice
+.include $ROOT/build/logic/sakmod_logic_gates.spice
 
 * release a quarter period after a clock rise, so CLK is high in both modes
 .param period = {1u / (1 + 3 * fast)}

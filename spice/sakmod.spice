@@ -1,6 +1,6 @@
 * sakmod: modulator top level
-* The logic subcircuit sakmod_logic comes from the deck: build/logic/sakmod_logic_cosim.spice
-* (d_cosim) or build/logic/sakmod_logic_cells.spice (standard-cell transistors).
+* The logic subcircuit sakmod_logic comes from the deck: build/logic/sakmod_logic_gates.spice
+* (XSPICE gates) or build/logic/sakmod_logic_cells.spice (standard-cell transistors).
 
 .subckt sakmod INP INN VREFP VREFN CLK PD FAST D0 D1 D2 VDD VSS
 

@@ -75,10 +75,7 @@ falls with P2; D2 devices
 current on the slow ramp small} 1700 2670 0 0 0.2 0.2 {}
 T {P2D (70 fF);
 n 1u, p 2u} 2000 2670 0 0 0.2 0.2 {}
-T {Integrator reset, follows HOLD} -40 2870 0 0 0.35 0.35 {}
-T {RSTB, RST: reset switches
-of both integrators (20 fF
-each); n 1u, p 2u} 0 3470 0 0 0.2 0.2 {}
+T {Integrator reset: HOLD, then until the next phi1, so the first decision after the wake is not integrated} -40 2870 0 0 0.35 0.35 {}
 T {LAT: NOR3 of P1E, D2 and PD, so
 it rises once P1E has fallen and
 falls as D2 passes about mid-
@@ -634,51 +631,9 @@ N 1880 2640 1900 2640 {}
 N 1900 2640 2080 2640 {}
 N 2080 2640 2100 2640 {}
 N 2100 2640 2160 2640 {}
-N 80 3060 80 2960 {}
-N 80 3090 100 3090 {}
-N 100 2960 100 3090 {}
-N 80 3270 80 3440 {}
-N 80 3240 100 3240 {}
-N 100 3240 100 3440 {}
-N 80 3120 80 3140 {}
-N 80 3140 80 3180 {}
-N 80 3180 80 3210 {}
-N 40 3090 20 3090 {}
-N 20 3090 20 3240 {}
-N 20 3240 40 3240 {}
-N 0 3240 20 3240 {}
-N 80 3180 120 3180 {}
-N 320 3060 320 2960 {}
-N 320 3090 340 3090 {}
-N 340 2960 340 3090 {}
-N 320 3270 320 3440 {}
-N 320 3240 340 3240 {}
-N 340 3240 340 3440 {}
-N 320 3120 320 3140 {}
-N 320 3140 320 3180 {}
-N 320 3180 320 3210 {}
-N 280 3090 260 3090 {}
-N 260 3090 260 3240 {}
-N 260 3240 280 3240 {}
-N 240 3240 260 3240 {}
-N 320 3180 360 3180 {}
-N 120 3180 200 3180 {}
-N 200 3180 200 3240 {}
-N 200 3240 240 3240 {}
-N 140 3180 140 3100 {}
-N -40 2960 80 2960 {}
-N 80 2960 100 2960 {}
-N 100 2960 320 2960 {}
-N 320 2960 340 2960 {}
-N 340 2960 400 2960 {}
-N -40 3440 80 3440 {}
-N 80 3440 100 3440 {}
-N 100 3440 320 3440 {}
-N 320 3440 340 3440 {}
-N 340 3440 400 3440 {}
 C {ipin.sym} 0 40 0 0 {name=p1 lab=CLK}
 C {ipin.sym} 0 -190 0 0 {name=p2 lab=PD}
-C {ipin.sym} 0 3240 0 0 {name=p3 lab=HOLD}
+C {ipin.sym} -40 3165 0 0 {name=p3 lab=HOLD}
 C {opin.sym} 1040 1500 0 0 {name=p4 lab=P1}
 C {opin.sym} 1260 1580 0 0 {name=p5 lab=P1B}
 C {opin.sym} 420 1580 0 0 {name=p6 lab=P1E}
@@ -695,8 +650,8 @@ C {opin.sym} 340 720 0 0 {name=p16 lab=C2}
 C {opin.sym} 540 700 0 0 {name=p17 lab=C2B}
 C {opin.sym} 1600 -20 0 0 {name=p18 lab=LCLK}
 C {opin.sym} 2120 1640 0 0 {name=p19 lab=LAT}
-C {opin.sym} 360 3180 0 0 {name=p20 lab=RST}
-C {opin.sym} 140 3100 0 0 {name=p21 lab=RSTB}
+C {opin.sym} 2380 3180 0 0 {name=p20 lab=RST}
+C {opin.sym} 2220 3100 0 0 {name=p21 lab=RSTB}
 C {iopin.sym} -40 -240 2 0 {name=p22 lab=VDD}
 C {iopin.sym} -40 240 2 0 {name=p23 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 60 -110 0 0 {name=MENPC l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -800,12 +755,6 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 2060 2290 0 0 {name=MP2DP l=0.13u w=2u ng=1 m=1 m
 C {sg13g2_pr/sg13_lv_nmos.sym} 2060 2440 0 0 {name=MP2DN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -40 2160 0 0 {name=l36 lab=VDD}
 C {lab_pin.sym} -40 2640 0 0 {name=l37 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 60 3090 0 0 {name=MRSBP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 60 3240 0 0 {name=MRSBN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 3090 0 0 {name=MRSTP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 3240 0 0 {name=MRSTN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -40 2960 0 0 {name=l38 lab=VDD}
-C {lab_pin.sym} -40 3440 0 0 {name=l39 lab=VSS}
 N 1680 1360 2140 1360 {}
 N 1680 1840 2140 1840 {}
 N 1580 1430 1580 1360 {}
@@ -866,3 +815,210 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1560 0 0 {name=MLOP l=0.13u w=4u ng=1 m=1 mo
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1720 0 0 {name=MLON l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_wire.sym} 1740 1690 0 0 {name=l90 lab=LATX}
 C {lab_wire.sym} 1920 1640 0 0 {name=l91 lab=LATXB}
+T {master pass gate: takes
+HOLD while C2 (phi2) is
+high; n, p 0.5u} 0 3470 0 0 0.2 0.2 {}
+T {master inverter RMB;
+n, p 0.5u} 200 3470 0 0 0.2 0.2 {}
+T {master keeper: inverter
+and pass gate, closed
+while C2 is low; 0.3u} 400 3470 0 0 0.2 0.2 {}
+T {PD clears the
+master; n 0.3u} 800 3470 0 0 0.2 0.2 {}
+T {slave pass gate: takes
+RMB while C1 (phi1) is
+high; n, p 0.5u} 1000 3470 0 0 0.2 0.2 {}
+T {slave inverter RQ
+(HOLD one phi2 late);
+n, p 0.5u} 1200 3470 0 0 0.2 0.2 {}
+T {slave keeper: inverter
+and pass gate, closed
+while C1 is low; 0.3u} 1400 3470 0 0 0.2 0.2 {}
+T {PD sets RQ
+high; n 0.3u} 1800 3470 0 0 0.2 0.2 {}
+T {RSTB: NOR2 of HOLD and RQ,
+reset switches of both
+integrators (20 fF each);
+n 1u, p 2u in series} 2000 3470 0 0 0.2 0.2 {}
+T {RST: n 1u, p 2u} 2240 3470 0 0 0.2 0.2 {}
+N -40 2960 2480 2960 {}
+N -40 3440 2480 3440 {}
+C {lab_pin.sym} -40 2960 0 0 {name=l38 lab=VDD}
+C {lab_pin.sym} -40 3440 0 0 {name=l39 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 60 3090 0 0 {name=MMTP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 60 3240 0 0 {name=MMTN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 80 3090 100 3090 {}
+N 100 3090 100 2960 {}
+N 80 3240 100 3240 {}
+N 100 3240 100 3440 {}
+C {lab_pin.sym} 40 3090 0 0 {name=lr1 lab=C2B}
+C {lab_pin.sym} 40 3240 0 0 {name=lr2 lab=C2}
+C {lab_pin.sym} 80 3060 0 1 {name=lr3 lab=HOLD}
+C {lab_pin.sym} 80 3270 0 1 {name=lr4 lab=HOLD}
+N 80 3120 80 3165 {}
+N 80 3165 80 3210 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 3090 0 0 {name=MMIP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 3240 0 0 {name=MMIN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 280 3060 280 2960 {}
+N 280 3270 280 3440 {}
+N 280 3090 300 3090 {}
+N 300 3090 300 2960 {}
+N 280 3240 300 3240 {}
+N 300 3240 300 3440 {}
+N 240 3090 220 3090 {}
+N 220 3090 220 3165 {}
+N 220 3165 220 3240 {}
+N 220 3240 240 3240 {}
+N 280 3120 280 3165 {}
+N 280 3165 280 3210 {}
+N 80 3165 140 3165 {}
+N 140 3165 220 3165 {}
+C {lab_pin.sym} 140 3165 0 1 {name=lr5 lab=RM}
+C {sg13g2_pr/sg13_lv_pmos.sym} 460 3090 0 0 {name=MMFP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 3240 0 0 {name=MMFN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 480 3060 480 2960 {}
+N 480 3270 480 3440 {}
+N 480 3090 500 3090 {}
+N 500 3090 500 2960 {}
+N 480 3240 500 3240 {}
+N 500 3240 500 3440 {}
+N 440 3090 420 3090 {}
+N 420 3090 420 3165 {}
+N 420 3165 420 3240 {}
+N 420 3240 440 3240 {}
+N 480 3120 480 3165 {}
+N 480 3165 480 3210 {}
+N 280 3165 340 3165 {}
+N 340 3165 420 3165 {}
+C {lab_pin.sym} 340 3165 0 1 {name=lr6 lab=RMB}
+N 480 3165 520 3165 {}
+C {lab_pin.sym} 520 3165 0 1 {name=lr7 lab=RMF}
+C {sg13g2_pr/sg13_lv_pmos.sym} 660 3090 0 0 {name=MMKP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 3240 0 0 {name=MMKN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 680 3090 700 3090 {}
+N 700 3090 700 2960 {}
+N 680 3240 700 3240 {}
+N 700 3240 700 3440 {}
+C {lab_pin.sym} 640 3090 0 0 {name=lr8 lab=C2}
+C {lab_pin.sym} 640 3240 0 0 {name=lr9 lab=C2B}
+C {lab_pin.sym} 680 3060 0 1 {name=lr10 lab=RMF}
+C {lab_pin.sym} 680 3270 0 1 {name=lr11 lab=RMF}
+N 680 3120 680 3165 {}
+N 680 3165 680 3210 {}
+C {lab_pin.sym} 720 3165 0 1 {name=lr12 lab=RM}
+N 680 3165 720 3165 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 860 3240 0 0 {name=MMCL l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 880 3240 900 3240 {}
+N 900 3240 900 3440 {}
+N 880 3270 880 3440 {}
+C {lab_pin.sym} 880 3210 0 1 {name=lr13 lab=RM}
+C {lab_pin.sym} 840 3240 0 0 {name=lr14 lab=PD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1060 3090 0 0 {name=MSTP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1060 3240 0 0 {name=MSTN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1080 3090 1100 3090 {}
+N 1100 3090 1100 2960 {}
+N 1080 3240 1100 3240 {}
+N 1100 3240 1100 3440 {}
+C {lab_pin.sym} 1040 3090 0 0 {name=lr15 lab=C1B}
+C {lab_pin.sym} 1040 3240 0 0 {name=lr16 lab=C1}
+C {lab_pin.sym} 1080 3060 0 1 {name=lr17 lab=RMB}
+C {lab_pin.sym} 1080 3270 0 1 {name=lr18 lab=RMB}
+N 1080 3120 1080 3165 {}
+N 1080 3165 1080 3210 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 3090 0 0 {name=MSIP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 3240 0 0 {name=MSIN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1280 3060 1280 2960 {}
+N 1280 3270 1280 3440 {}
+N 1280 3090 1300 3090 {}
+N 1300 3090 1300 2960 {}
+N 1280 3240 1300 3240 {}
+N 1300 3240 1300 3440 {}
+N 1240 3090 1220 3090 {}
+N 1220 3090 1220 3165 {}
+N 1220 3165 1220 3240 {}
+N 1220 3240 1240 3240 {}
+N 1280 3120 1280 3165 {}
+N 1280 3165 1280 3210 {}
+N 1080 3165 1140 3165 {}
+N 1140 3165 1220 3165 {}
+C {lab_pin.sym} 1140 3165 0 1 {name=lr19 lab=RS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1460 3090 0 0 {name=MSFP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1460 3240 0 0 {name=MSFN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1480 3060 1480 2960 {}
+N 1480 3270 1480 3440 {}
+N 1480 3090 1500 3090 {}
+N 1500 3090 1500 2960 {}
+N 1480 3240 1500 3240 {}
+N 1500 3240 1500 3440 {}
+N 1440 3090 1420 3090 {}
+N 1420 3090 1420 3165 {}
+N 1420 3165 1420 3240 {}
+N 1420 3240 1440 3240 {}
+N 1480 3120 1480 3165 {}
+N 1480 3165 1480 3210 {}
+N 1280 3165 1340 3165 {}
+N 1340 3165 1420 3165 {}
+C {lab_pin.sym} 1340 3165 0 1 {name=lr20 lab=RQ}
+N 1480 3165 1520 3165 {}
+C {lab_pin.sym} 1520 3165 0 1 {name=lr21 lab=RSF}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1660 3090 0 0 {name=MSKP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1660 3240 0 0 {name=MSKN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1680 3090 1700 3090 {}
+N 1700 3090 1700 2960 {}
+N 1680 3240 1700 3240 {}
+N 1700 3240 1700 3440 {}
+C {lab_pin.sym} 1640 3090 0 0 {name=lr22 lab=C1}
+C {lab_pin.sym} 1640 3240 0 0 {name=lr23 lab=C1B}
+C {lab_pin.sym} 1680 3060 0 1 {name=lr24 lab=RSF}
+C {lab_pin.sym} 1680 3270 0 1 {name=lr25 lab=RSF}
+N 1680 3120 1680 3165 {}
+N 1680 3165 1680 3210 {}
+N 1680 3165 1720 3165 {}
+C {lab_pin.sym} 1720 3165 0 1 {name=lr26 lab=RS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1860 3240 0 0 {name=MSCL l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1880 3240 1900 3240 {}
+N 1900 3240 1900 3440 {}
+N 1880 3270 1880 3440 {}
+C {lab_pin.sym} 1880 3210 0 1 {name=lr27 lab=RS}
+C {lab_pin.sym} 1840 3240 0 0 {name=lr28 lab=PD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2060 3030 0 0 {name=MRSBPA l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2060 3090 0 0 {name=MRSBPB l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2060 3240 0 0 {name=MRSBNA l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2160 3240 0 0 {name=MRSBNB l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 2080 3000 2080 2960 {}
+N 2080 3030 2100 3030 {}
+N 2080 3090 2100 3090 {}
+N 2100 3090 2100 3030 {}
+N 2100 3030 2100 2960 {}
+N 2080 3120 2080 3180 {}
+N 2080 3180 2080 3210 {}
+N 2080 3180 2180 3180 {}
+N 2180 3180 2180 3210 {}
+N 2080 3270 2080 3440 {}
+N 2180 3270 2180 3440 {}
+N 2080 3240 2100 3240 {}
+N 2100 3240 2100 3440 {}
+N 2180 3240 2200 3240 {}
+N 2200 3240 2200 3440 {}
+C {lab_pin.sym} 2040 3030 0 0 {name=lr29 lab=HOLD}
+C {lab_pin.sym} 2040 3090 0 0 {name=lr30 lab=RQ}
+C {lab_pin.sym} 2040 3240 0 0 {name=lr31 lab=HOLD}
+C {lab_pin.sym} 2140 3240 0 0 {name=lr32 lab=RQ}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 3090 0 0 {name=MRSTP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 3240 0 0 {name=MRSTN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 2320 3060 2320 2960 {}
+N 2320 3270 2320 3440 {}
+N 2320 3090 2340 3090 {}
+N 2340 3090 2340 2960 {}
+N 2320 3240 2340 3240 {}
+N 2340 3240 2340 3440 {}
+N 2280 3090 2260 3090 {}
+N 2260 3090 2260 3180 {}
+N 2260 3180 2260 3240 {}
+N 2260 3240 2280 3240 {}
+N 2180 3180 2220 3180 {}
+N 2220 3180 2260 3180 {}
+N 2220 3180 2220 3100 {}
+N 2320 3120 2320 3180 {}
+N 2320 3180 2320 3210 {}
+N 2320 3180 2380 3180 {}

@@ -1,7 +1,7 @@
 # Clock generator
 
 sakmod_clkgen turns the bench clock into the two non-overlapping phases with their early, delayed
-and complementary copies, the CMFB and logic clocks and the comparators' latch clock. It has 70
+and complementary copies, the CMFB and logic clocks and the comparators' latch clock. It has 90
 sg13_lv devices, 5 rppd resistors and 5 cap_cmim capacitors, against 123 devices in the first
 version. Every delay is a passive RC.
 
@@ -42,9 +42,14 @@ gap). A NOR of P2D would pulse LAT high in that gap, and the comparators would t
 just before LCLK. D2 decays for tens of ns after P2 falls, well into phi1, where P1E already holds
 LAT low. The D2 nmos of the NOR3 is 0.5u/0.5u, as in the P2DB gate, to keep the crossover current
 on the slow ramp small, and the inverters square the edge. LCLK is a copy of C1, so the logic registers take
-phi1 rising. RST follows HOLD and RSTB is its complement. Unlike the first version, RST is also
-high in power-down, which ties the integrator virtual grounds to the OTA outputs (pulled to VSS
-there) instead of leaving them floating.
+phi1 rising. RST is HOLD or RQ, and RSTB is its complement. RQ is HOLD delayed by a latch pair:
+the master takes HOLD while C2 is high, the slave passes it on while C1 is high, each with a keeper
+closed in the other phase. Since C1 and C2 never overlap, the pair has no race. RQ falls at the
+first phi1 after the phi2 that follows the HOLD release, so the integrators stay in reset through
+that phi2 and discard the first decision (see loop-first-decision.md). PD clears both latches, so
+RQ is high in power-down. Unlike the first version, RST is also high in power-down, which ties
+the integrator virtual grounds to the OTA outputs (pulled to VSS there) instead of leaving them
+floating.
 
 | output | normal operation | HOLD high | PD high (HOLD high) |
 |---|---|---|---|
@@ -56,7 +61,7 @@ there) instead of leaving them floating.
 | C1, C1B, C2, C2B | early phases | running | low, high, low, high |
 | LCLK | early phase 1 | running | low |
 | LAT | from the P1E fall to about 2 ns after the P2D rise | low (precharge) | low (precharge) |
-| RST, RSTB | low, high | high, low | high, low |
+| RST, RSTB | low, high; high through the first phi2 after HOLD falls | high, low | high, low |
 
 ## Power-down release
 
