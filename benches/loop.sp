@@ -3,7 +3,7 @@
 .include $ROOT/spice/sakmod_int1.spice
 .include $ROOT/spice/sakmod_int2.spice
 .include $ROOT/spice/sakmod_quantizer.spice
-.include $ROOT/build/logic/sakmod_logic_cosim.spice
+.include $ROOT/build/logic/sakmod_logic_gates.spice
 
 * timing: the wake sequencer releases the loop on the 7th (25th) clock after PD falls
 .param period = {1u / (1 + 3 * fast)}
@@ -63,9 +63,9 @@ cd2 d2 0 5f
 
 .control
 set num_threads=1
-* The d_cosim logic makes ngspice drop trtol to 1 for the whole circuit; xtrtol puts back the
-* usual 7, which halves the run time. The analog blocks need no tighter truncation control.
-set xtrtol=7
+* The XSPICE logic makes ngspice run at trtol 1, and the loop keeps it: with xtrtol 7 the
+* integrator steps missed v1 + x - y by up to 0.03 of full scale, in step with the code, and at
+* trtol 1 by 0.009 (see the note on the first decision and loop-runtime.md).
 save v(clk) v(xdut.hold) v(d0) v(d1) v(d2) v(inp) v(inn) v(xdut.v1p) v(xdut.v1n) v(xdut.vcmo)
 + v(xdut.t0) v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4) v(xdut.t5) v(xdut.t6)
 run

@@ -31,12 +31,21 @@ defaults.
 
 ## Still open
 
-The loop decks now run at xtrtol 7 (the usual trtol), start from the power-down operating point and
-save only the measured nodes. The lean comparator cuts the seven comparators from 420 to 182 devices,
-the clock generator has 70 and the DAC 130, so the analog cells hold 574 MOS devices in place of 762.
+The loop decks start from the power-down operating point and save only the measured nodes. The lean
+comparator cuts the seven comparators from 420 to 182 devices, the clock generator has 90 (20 of
+them in the reset latch pair) and the DAC 130.
 
-The one loop run that reached its end (tt, 4 MHz, the new DAC with the old comparator, outside CI) took
-33 minutes of wall time: 2065 s of analysis, 57433 accepted and 14583 rejected points and 7.0 Newton
-iterations a point (see the note on the DAC series stacks). That is over the 20 minute budget. The
-runs of the current circuit stop before their end (see the note on whole-circuit stops), so their
-run time is not known, and the miss stays in signoff/pending.
+The loop decks ran at xtrtol 7 (the usual trtol) until the logic became XSPICE gates. With the lean
+comparator, xtrtol 7 is not accurate enough for the charge transfer: in a tt 4 MHz copy of the loop
+deck (16 us, outside CI) the integrator steps missed v1 + x - y by up to 0.030 of full scale and
+v2 + v1 by up to 0.0125, in step with the code; the same deck at trtol 1 missed by at most 0.009 and
+0.0027, and at xtrtol 7 with reltol 1e-4 by 0.0075 and 0.0023. With the former 60-device comparator
+xtrtol 7 gave 0.006 and 0.0015. The loop deck therefore runs at trtol 1, which the XSPICE logic sets,
+at about twice the CPU time a clock.
+
+The one loop run that reached its end (tt, 4 MHz, the new DAC with the old comparator and xtrtol 7,
+outside CI) took 33 minutes of wall time: 2065 s of analysis, 57433 accepted and 14583 rejected
+points and 7.0 Newton iterations a point (see the note on the DAC series stacks). That is over the
+20 minute budget, and trtol 1 doubles it. The runs of the current circuit stop before their end or
+reach the bench's 60 minute limit (see the note on whole-circuit stops), so their run time is not
+known, and the miss stays in signoff/pending.

@@ -104,23 +104,24 @@ reaches its end at tt in both modes, over 13 and 29 clocks.
 
 Two copies of the tt decks of commit c58ed03 with a largest step of 2 ns or 1 ns, run outside CI,
 show that the largest step moves the stops too (4 MHz at 2 ns: 35.00 us, 2.2 ns after a CLK fall;
-1 MHz at 2 ns: 275.03 us), but the 4 MHz copy at 1 ns reached its end in 1747 s of CPU. Its codes do
-not follow the input: the decoded levels are -0.90, -0.65 and +0.88 of full scale for inputs of
--0.55, +0.08 and +0.62, and v1 swings up to 0.83 V from VCMO, with runs of code 0 or 7 over ten
-cycles and more. The 1 MHz copy gave -0.61 for -0.55 in its first level, with v1 up to 0.88 V.
+1 MHz at 2 ns: 275.03 us), but the 4 MHz copy at 1 ns reached its end in 1747 s of CPU. Its codes did
+not follow the input: the decoded levels were -0.90, -0.65 and +0.88 of full scale for inputs of
+-0.55, +0.08 and +0.62, with v1 up to 0.83 V. The same deck cut to 22 us decoded -0.691 with the
+lean comparator and -0.549 with the former 60-device comparator.
 
-The same 4 MHz deck cut to 22 us, once with the lean comparator and once with the former 60-device
-comparator in its place (nothing else changed), gave:
+The comparator was not the cause. The same 22 us deck, with v1, v2, the summer, the taps and the
+select lines saved, showed three faults, each with its own note:
 
-| comparator | mean level over 50 cycles (input -0.55) | v1 peak from VCMO |
+| fault | note | fix |
 |---|---|---|
-| lean, 26 devices | -0.691, ending in a run of code 0 | 0.818 V |
-| former, 60 devices | -0.549 | 0.288 V |
+| first decision after the wake taken on u = 0 and integrated | loop-first-decision.md | RST held through the first phi2 |
+| d_cosim lost select-line changes, so the DAC did not follow the code | logic-cosim-lost-output.md | logic as XSPICE gates |
+| xtrtol 7 gave integrator steps 0.03 of full scale off, in step with the code | loop-runtime.md | loop at trtol 1 |
 
-So the lean comparator, or the LAT timing that came with it, breaks the loop, although its own
-offset, threshold and clock generator benches are met. Its cause is not found yet. The next step is
-to find it on the 22 us deck (comparator decisions against the summer voltage at LAT rise), or to go
-back to the former comparator.
+With all three fixes the tt 4 MHz deck decoded -0.543 over its first 10 settled clocks (12 us, v1
+up to 0.42 V in the first clocks), 13 of its 18 decisions matched an ideal quantizer of
+x + 2 v1 + v2 and the other 5 came out one code lower with u within 0.083 of full scale of a
+threshold, and the integrators followed their equations within 0.009 of full scale. These decks ran outside CI; the loop bench in CI runs the same circuit.
 
 ## Open
 
@@ -128,3 +129,22 @@ A whole-loop run needs a step at each fast edge short enough that the first Newt
 near the solution. In the decks above the step grows to 4 ns in the quiet stretch before P2D and
 meets the P2D, LAT and DAC edges there. The rows function_typical, mean_code and wake_time stay in
 signoff/pending.
+
+In the CI run of commit 8868dbb (gate-level logic, longer integrator reset, trtol 1) every loop run
+still stops, 25 to 33 ns after a CLK fall: tt 168.0 us (1 MHz) and 92.0 us (4 MHz), slow 15.0 and
+11.3 us, fast 61.0 and 78.8 us. Up to the stop they convert: the project's decoder on the partial
+records gives -0.55 of full scale within 0.014 % at tt in both modes and at fast 4 MHz, and +0.08
+within 0.0055 % at tt 4 MHz (README).
+
+With the gate-level logic and the longer integrator reset (commit 3be0a5f) the slow 4 MHz wake run
+stops at 8.03 us, 32 ns after a CLK fall, where LAT falls and P2D rises at slow; a copy of its deck
+outside signoff stops at the same instant. The same copy with the diagnostic PSP103 build ran to
+12.03 us instead (the diagnostic build moves the stop), and its last cascade lay in the second stages
+of all seven comparators at the LAT fall: OR and the node between the DL-gated and the
+cross-coupled pmos near -5 V in one iterate. That node is held only through a pmos passing a
+low level while the comparator precharges. Two copies with the kit's antenna diodes (dantenna,
+dpantenna) on every node of the clock generator and the DAC, or of every analog cell, as clamps
+with limiting stopped at 1.50 us or failed their operating point, so clamps are no fix either. A copy
+whose comparators hold that node low through an nmos on DL (and DR) while they precharge ran past
+8.03 us and stopped at 15.03 us, 30 ns after a CLK fall ("trouble with node vrefp"): the stop moved
+again, so that change was not taken.
