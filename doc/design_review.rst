@@ -4,7 +4,7 @@ Design review
 The plan of sakmod was reviewed before design work against the specification, with cases worked by hand
 at the worst corner. Each fault found is listed below with the failing case, its severity, the fix taken
 into the design and the bench or test that shows it. R11 to R13 came from a second reading of the plan, and R14 to R19 from the review of the first
-landing.
+landing, R20 to R23 from the loop runs of this landing.
 Severity is *blocks* (a row cannot be met without the fix) or *risk* (a row can fail at some corner).
 
 .. list-table::
@@ -139,27 +139,27 @@ Severity is *blocks* (a row cannot be met without the fix) or *risk* (a row can 
      - A loop run costs 14 to 18 s of CPU a clock at 4 MHz; 420 of the 865 MOS devices sit in the seven
        comparators and 123 in the clock generator.
      - blocks the CI time budget
-     - xtrtol 7 in the loop deck; comparator of 26 devices (182 for the seven) with the offset row still
-       met; clock generator of 70 devices; only measured nodes saved.
+     - Comparator of 26 devices (182 for the seven) with the offset row still met; clock generator of
+       90 devices; only measured nodes saved. xtrtol 7 was dropped again (R22).
      - README run-time table from the CI run. The tt 4 MHz loop that reached its end took 33 minutes
-       (doc/notes/dac-series-stacks.md), over the 20 minute budget; listed in signoff/pending. In a
-       loop deck run outside CI the lean comparator does not let the loop follow its input, where the
-       former comparator does (doc/notes/loop-stop.md); listed in signoff/pending.
+       at xtrtol 7 (doc/notes/dac-series-stacks.md); at trtol 1 a 4 MHz clock costs about 6.7 s (CI run
+       of commit 8868dbb), about 53 minutes a run. Over the 20 minute budget; listed in signoff/pending.
    * - R16
      - A power-down release while CLK is high makes a runt phi1 and LCLK edge that the wake sequencer
        counts, so the reset lasts 5.91 us at 4 MHz.
      - risk wake_time
      - CLK passes a gate latch that opens only while CLK is low.
      - ``wake`` bench releases PD a quarter period after a CLK rise, prints ``clk_high_at_release``
-       and ``reset_width_us``: 6.20 us at 4 MHz and 6.76 us at 1 MHz (CI run of commit c58ed03).
+       and ``reset_width_us``: 6.44 us at 4 MHz and 7.76 us at 1 MHz with the integrator reset of R20
+       (CI run of commit 8868dbb).
    * - R17
      - The power bench carries the logic as standard cells; from a supply ramp it stopped at 66 ns, from
        an operating point its 1 MHz run failed, so neither power row had a figure.
      - blocks power_4mhz, power_1mhz
      - The power bench runs the whole circuit with the standard-cell logic at reltol 1e-4 and trtol 1,
        which the kit flops need to count the wake sequence.
-     - ``power`` bench at tt in both modes: 131.6 uW at 4 MHz and 37.4 uW at 1 MHz in the CI run of
-       commit c58ed03.
+     - ``power`` bench at tt in both modes: 132.3 uW at 4 MHz and 37.6 uW at 1 MHz in the CI run of
+       commit 8868dbb.
    * - R18
      - The leaf schematics were grids of devices with a label on every pin, drafted by a script, so no
        wire showed the topology.
@@ -173,5 +173,40 @@ Severity is *blocks* (a row cannot be met without the fix) or *risk* (a row can 
        centre tap.
      - risk wake_time, the first codes, robustness of whole-circuit runs
      - HOLD parks the phases in phi1 with the summer reset, the DAC pair short and LAT low.
-     - ``wake`` bench prints ``summer_cm_to_tap_mv`` at the end of the reset: -0.78 mV at tt, 4 MHz, and within
-       0.8 mV in the five runs that reach their end (CI run of commit c58ed03).
+     - ``wake`` bench prints ``summer_cm_to_tap_mv`` at the end of the reset: -1.43 mV at tt, 4 MHz, and within
+       2.0 mV in the five runs that reach their end (CI run of commit 8868dbb).
+   * - R20
+     - HOLD parks the summer in reset with its bottom plates on x, v1 and v2, so the first decision
+       after the wake sees u = 0 whatever the input, and the integrators took it in: at -0.55 of full
+       scale a first code 4 left v1 at -0.68 V and the loop overloaded for tens of clocks.
+     - blocks function_typical, mean_code
+     - The clock generator keeps RST high through the first phi2 after HOLD falls (a latch pair on C2
+       and C1), so the integrators discard the first decision and the second one sees u = x.
+     - ``clkgen`` bench prints ``rst_after_p2_ns`` (3.3 ns at tt) and ``rst_after_p1_ns``; ``wake``
+       bench takes the wake to the first phi2 after the reset (doc/notes/loop-first-decision.md).
+   * - R21
+     - The d_cosim logic lost output events: when an analog step that carried an output change was cut
+       or rejected, the Verilator model had moved on and never posted the change again, so S1 and S2
+       stayed high through a run of code 0 and the loop ran away.
+     - blocks function_typical, mean_code
+     - The loop and wake benches take the logic as XSPICE gates and flops from the Yosys generic-gate
+       netlist of the same source; XSPICE backs up their events with a rejected step.
+     - A tt 4 MHz loop deck outside CI: the select lines held their codes in all 34 P2D windows
+       (doc/notes/logic-cosim-lost-output.md). In the CI run of commit 8868dbb the partial loop records
+       decode -0.55 of full scale within 0.014 % at tt and fast, with DOUT equal to therm in every
+       cycle (README).
+   * - R22
+     - At xtrtol 7 the integrator steps of the loop missed v1 + x - y by up to 0.03 of full scale, in
+       step with the code, with the lean comparator; the decoded level then depends on the step
+       control.
+     - risk mean_code, model_agreement
+     - The loop deck runs at trtol 1, which the XSPICE logic sets; the miss is then 0.009 at most.
+     - Decks outside CI at xtrtol 7, trtol 1 and xtrtol 7 with reltol 1e-4 (doc/notes/loop-runtime.md).
+   * - R23
+     - With LAT falling about 8 ns into phi2 (a deck outside CI) the comparator outputs changed at
+       the LAT fall in 16 of 34 clocks: both first-stage drains rise at precharge, and the second
+       stage can pass a pulse to the output latch.
+     - risk mean_code
+     - None yet; with the drawn LAT from D2 no output changed in the 861 clocks of the six CI loop
+       records of commit c1d3c05.
+     - Open in signoff/pending (comparator-precharge-race); doc/notes/comparator-precharge-race.md.

@@ -21,39 +21,49 @@ that sets the full scale. A pin selects a 1 MHz clock at low bias or a 4 MHz clo
 
 ## Results
 
-The figures below come from one `signoff run signoff/sakmod.toml` in a clean clone of commit c58ed03
-(the CI run of 2026-12-23, `.ci/run`), on the schematics with estimated wire loads; nothing here is
+The figures below come from one `signoff run signoff/sakmod.toml` in a clean clone of commit 8868dbb
+(the CI run of 2026-12-24, `.ci/run`), on the schematics with estimated wire loads; nothing here is
 extracted or from a model yet. Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives)
 and fast (ff, 1.32 V, 85 C, bcs passives); modes are 1 MHz (FAST low) and 4 MHz (FAST high).
 
 | row | limit | result | where | status |
 |---|---|---|---|---|
-| function_typical, mean code at tt | 0.5 % FS | no figure: the 1 MHz run stopped at 65.0 us with "timestep too small", the 4 MHz run at 30.0 us | tt, both modes | not met |
-| mean_code, every corner | 0.5 % FS | no figure: every run stopped with "timestep too small" (slow 13.0 and 18.3 us, fast 9.03 us) | all | not met |
-| wake_time | 10 us | 6.32 us (4 MHz) and 7.26 us (1 MHz) in five runs; the slow 4 MHz run stopped at 7.78 us | all, both modes | not met (voided run) |
+| function_typical, mean code at tt | 0.5 % FS | no figure: the 1 MHz run stopped at 168.0 us with "timestep too small", the 4 MHz run at 92.0 us | tt, both modes | not met |
+| mean_code, every corner | 0.5 % FS | no figure: every run stopped with "timestep too small" (slow 15.0 and 11.3 us, fast 61.0 and 78.8 us) | all | not met |
+| wake_time | 10 us | 6.57 us (4 MHz) and 8.26 us (1 MHz) in five runs; the slow 4 MHz run stopped at 8.03 us | all, both modes | not met (voided run) |
 | bias_startup, ramp over release | 0.98 to 1.02 | 1.000 | all, both modes | met |
 | int1_pm_dm | 55 deg | 72.5 deg (fast, 4 MHz) | all, both modes, lower of phi1 and phi2 | met |
 | int1_pm_cm | 55 deg | 88.7 deg (slow, 4 MHz) | all, both modes | met |
 | int2_pm_dm | 55 deg | 75.9 deg (fast, 4 MHz) | all, both modes | met |
 | int2_pm_cm | 55 deg | 82.0 deg (slow, 4 MHz) | all, both modes | met |
 | comparator_offset, 3 sigma about the mean | 40 mV | -15.1 mV (from -15.1 to 14.4 mV) | tt, 30 mismatch samples | met |
-| power_4mhz | 220 uW | 131.6 uW, logic as standard cells | tt | met |
-| power_1mhz | 80 uW | 37.4 uW, logic as standard cells | tt | met |
-| powerdown_current | 2 uA | 1.16 uA at fast, 0.032 uA at tt, 0.0039 uA at slow; from latch nodes at VDD/2 1.14, 0.030 and 0.0026 uA | all | met |
+| power_4mhz | 220 uW | 132.3 uW, logic as standard cells | tt | met |
+| power_1mhz | 80 uW | 37.6 uW, logic as standard cells | tt | met |
+| powerdown_current | 2 uA | 1.17 uA at fast, 0.032 uA at tt, 0.0039 uA at slow; from latch nodes at VDD/2 1.15, 0.031 and 0.0027 uA | all | met |
 | dwa_equation, mismatches | 0 | 0 | logic bench | met |
 | dwa_shaping, usage integral | 1.0 element | 0.857 | logic bench | met |
 | logic_reset, unknown outputs | 0 | 0 | Icarus reset test | met |
 | sndr_1mhz, sndr_4mhz, model_agreement | | the real-number model is not built yet | | open |
 | flow_violations, slack_slow, slack_fast | | the logic's flow is not set up yet | | open |
 
-The whole-circuit stops are explained in doc/notes/loop-stop.md. Outside CI, the tt 4 MHz loop with
-the new DAC and the previous comparator reached its end once, with a worst level error of
-0.1222 % FS (doc/notes/dac-series-stacks.md). With the lean comparator that this commit carries, a copy of the tt 4 MHz deck
-with a largest step of 1 ns reached its end but did not follow the input (decoded -0.90, -0.65 and
-+0.88 of full scale for -0.55, +0.08 and +0.62), while the former comparator in the same deck follows
-it; this regression is open in signoff/pending (comparator-loop). The same CI wake runs give a reset of 6.20 us at
-4 MHz and 6.76 us at 1 MHz after a release during CLK high, with the summer top plates within
-0.8 mV of the ladder centre tap when the reset ends.
+The whole-circuit stops are explained in doc/notes/loop-stop.md; they come 25 to 33 ns after a CLK
+fall, where P2D rises and LAT falls. Up to its stop each loop run converts: the project's decoder
+(scripts/loop_decode.tcl, with its level count set to the levels that a partial record holds) reads
+the records of the same CI run as below. These are not row figures, since a row needs all three
+levels.
+
+| run | level -0.55 FS | level +0.08 FS | DOUT differs from therm | v1 peak per side |
+|---|---|---|---|---|
+| tt, 4 MHz (stopped at 92.0 us) | error 0.014 % | error 0.0055 % | 0 cycles | 0.364 and 0.423 V |
+| tt, 1 MHz (stopped at 168.0 us) | error 0.014 % | | 0 cycles | 0.331 and 0.456 V |
+| fast, 4 MHz (stopped at 78.8 us) | error 0.014 % | | 0 cycles | 0.334 and 0.341 V |
+
+The former comparator-loop regression had three causes outside the comparator, each fixed and
+recorded (R20 to R22 in doc/design_review.rst): the first decision after the wake was integrated,
+the d_cosim logic lost select-line changes, and xtrtol 7 made the integrator steps miss by up to 0.03
+of full scale. The loop deck now runs at trtol 1. The same CI wake runs give a reset of 6.44 us at
+4 MHz and 7.76 us at 1 MHz after a release during CLK high (one clock more than before, for the
+integrator reset), with the summer top plates within 2.0 mV of the ladder centre tap when it ends.
 
 Figures of the blocks on their own benches, from `signoff sim` runs on the schematics:
 
@@ -114,7 +124,9 @@ DOUT changes a few ns after CLK rises and is stable when CLK falls. After PD fal
 held in reset until the 7th logic clock edge at 1 MHz or the 25th at 4 MHz, about 6 us, and the first
 conversion follows. The clock generator counts from the first full CLK high after the release, so the
 reset lasts at least 6 us. During the reset the phases rest in phi1, with the summer top plates at
-the ladder centre tap.
+the ladder centre tap. The integrators stay in reset through the phi2 after HOLD falls: the first
+decision sees a summer that was reset at the input, so it is not integrated, and you discard the first
+DOUT code after the wake (doc/notes/loop-first-decision.md).
 A code k stands for the level (2k - 7)/7 of full scale; the decimation filter that follows takes
 their sinc2-weighted mean.
 
@@ -149,21 +161,20 @@ CI (`.ci/run`) installs the Debian packages it uses and runs `make check` with a
 
 ## Run times
 
-Wall time of one single-threaded run in the CI run of commit c58ed03, with 8 cores shared by up to
+Wall time of one single-threaded run in the CI run of commit 8868dbb, with 8 cores shared by up to
 ten runs, so a run on an idle core is shorter. A run that stopped early shows the time to its stop.
 
 | bench | tt, 1 MHz | tt, 4 MHz | slow, 1 MHz | slow, 4 MHz |
 |---|---|---|---|---|
-| loop | 235 s (stopped at 65.0 us) | 368 s (stopped at 30.0 us) | 45 s (stopped at 13.0 us) | 237 s (stopped at 18.3 us) |
-| wake | 85 s | 289 s | 84 s | 74 s (stopped at 7.78 us) |
-| stability | 33 s | 47 s | 37 s | 55 s |
-| startup | 4 s | 4 s | 4 s | 4 s |
-| power (tt only) | 713 s | 1026 s | | |
-| powerdown (no mode) | 93 s at tt | | 252 s | |
-| comparator (tt only) | about 9 s a sample, 30 samples | | | |
-| dwa (no corners) | 6 s | | | |
+| loop | 1209 s (stopped at 168.0 us) | 2451 s (stopped at 92.0 us) | 89 s (stopped at 15.0 us) | 199 s (stopped at 11.3 us) |
+| wake | 74 s | 299 s | 85 s | 82 s (stopped at 8.03 us) |
+| stability | 34 s | 42 s | 31 s | 50 s |
+| startup | 4 s | 5 s | 4 s | 4 s |
+| power (tt only) | 704 s | 980 s | | |
+| powerdown (no mode) | 94 s at tt | | 263 s | |
+| comparator (tt only) | about 10 s a sample, 30 samples | | | |
 
-The whole `.ci/run` took about 24 minutes, most of it the two power runs, because every loop run
-stopped early. The one loop run that reached its end, outside CI, took 33 minutes at tt, 4 MHz, over
-the 20 minute budget; doc/notes/loop-runtime.md gives the cost, and the miss is listed in
-signoff/pending.
+The whole `.ci/run` took about 41 minutes, most of it the tt and fast 4 MHz loop runs, which stopped
+after 41 and 36 minutes. At trtol 1 a 4 MHz loop clock costs about 6.7 s of wall time here, so a
+whole tt 4 MHz run of 481 clocks would take about 53 minutes, over the 20 minute budget; doc/notes/loop-runtime.md
+gives the cost, and the miss is listed in signoff/pending.

@@ -23,7 +23,9 @@ Every figure below comes from the schematics, run on 2026-12-23. The stability r
 commit 62068a5, before the DAC got its static gates (which moved the int1 margins by less than
 0.1 deg at tt and slow, see the note on the DAC series stacks). The other runs were made on commit
 a02c2f0, whose circuit is that of d6e6c82: the lean comparator, the DAC with static gates and the
-clock generator with its LAT gate.
+clock generator with its LAT gate. The clock generator was run again on 2026-12-24 on commit 3be0a5f,
+with its integrator reset latch; that rerun gave the same non-overlap and phi2d figures within
+0.02 ns and the RST figures in its rows.
 
 ## Results
 
@@ -38,10 +40,10 @@ clock generator with its LAT gate.
 | quantizer | thresholds | fast_hot_low | 19.5 mV, gain 1.023 | works |
 | quantizer | thresholds | ss_bcs | -41.7 mV, gain 1.046 | works |
 | quantizer | thresholds | ff_wcs | -55.5 mV (0.20 LSB), gain 0.936 | works; the largest error of any corner or crossing, listed in signoff/pending |
-| clock generator | clkgen, 4 MHz | slow_cold_low | non-overlap 3.09 ns, phi2d gap 3.98 ns, phi2d delay 27.9 ns, LAT fall 3.0 ns before the P2D rise | met (1.5 ns non-overlap) |
-| clock generator | clkgen, 4 MHz | fast_hot_low | 1.83 ns, 2.16 ns, 16.8 ns, LAT fall 3.8 ns after | met |
-| clock generator | clkgen, 4 MHz | ss_bcs | 2.33 ns, 2.94 ns, 21.4 ns, LAT fall 2.6 ns before | met |
-| clock generator | clkgen, 4 MHz | ff_wcs | 2.67 ns, 2.71 ns, 20.5 ns, LAT fall 7.9 ns after | met |
+| clock generator | clkgen, 4 MHz | slow_cold_low | non-overlap 3.09 ns, phi2d gap 3.98 ns, phi2d delay 27.9 ns, LAT fall 3.0 ns before the P2D rise; RST released 5.0 ns after the first phi2 after HOLD | met (1.5 ns non-overlap) |
+| clock generator | clkgen, 4 MHz | fast_hot_low | 1.83 ns, 2.16 ns, 16.8 ns, LAT fall 3.8 ns after; RST released 2.8 ns after that phi2 | met |
+| clock generator | clkgen, 4 MHz | ss_bcs | 2.33 ns, 2.94 ns, 21.4 ns, LAT fall 2.6 ns before; RST released 3.9 ns after that phi2 | met |
+| clock generator | clkgen, 4 MHz | ff_wcs | 2.67 ns, 2.71 ns, 20.5 ns, LAT fall 7.9 ns after; RST released 3.3 ns after that phi2 | met |
 
 The threshold gain is the fitted slope of the seven thresholds against their ideal values, so 0.936
 at ff_wcs means the thresholds sit 6% inside their design values there. The error is 0.20 LSB at the
