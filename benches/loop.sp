@@ -59,13 +59,27 @@ cd2 d2 0 5f
 * A 1 Tohm path from every node to ground lets the operating point converge at slow, where gmin and
 * source stepping and the transient operating point fail without it; it draws about 1 pA a node.
 .option rshunt=1e12
+
+* Step windows: a breakpoint every 2.5 ns from 2.5 ns before each CLK fall to 47.5 ns after it
+* (phi2, P2D, LAT, DAC plates) and from 2.5 ns before each CLK rise to 30 ns after it (phi1, LCLK,
+* select lines). After a breakpoint ngspice starts at a tenth of the spacing and doubles, so no step
+* in a window exceeds 1 ns. PSP103 through OSDI has no voltage limiting and a retry starts from the
+* failed iterate, so a longer step onto an internal edge diverged (doc/notes/loop-stop.md).
+* The source drives only its own resistor.
+vwin win 0 pwl(0 0 2.5n 0 5n 0 7.5n 0 10n 0 12.5n 0 15n 0 17.5n 0 20n 0 22.5n 0 25n 0 27.5n 0
++ 30n 0 32.5n 0 35n 0 37.5n 0 40n 0 42.5n 0 45n 0 47.5n 0
++ {period / 2 - 2.5n} 0 {period / 2} 0 {period / 2 + 2.5n} 0 {period / 2 + 5n} 0
++ {period / 2 + 7.5n} 0 {period / 2 + 10n} 0 {period / 2 + 12.5n} 0 {period / 2 + 15n} 0
++ {period / 2 + 17.5n} 0 {period / 2 + 20n} 0 {period / 2 + 22.5n} 0 {period / 2 + 25n} 0
++ {period / 2 + 27.5n} 0 {period / 2 + 30n} 0 {period - 2.5n} 0 {period} 0) r=0
+rwin win 0 1k
+
 .tran {period / 20} {stop}
 
 .control
 set num_threads=1
-* The XSPICE logic makes ngspice run at trtol 1, and the loop keeps it: with xtrtol 7 the
-* integrator steps missed v1 + x - y by up to 0.03 of full scale, in step with the code, and at
-* trtol 1 by 0.009 (see the note on the first decision and loop-runtime.md).
+* trtol stays at 1, which the XSPICE logic sets: at xtrtol 7 the steps through the LAT and P2D edges
+* grew to 1 ns and three of six runs stopped there, inside the windows (loop-stop.md).
 save v(clk) v(xdut.hold) v(d0) v(d1) v(d2) v(inp) v(inn) v(xdut.v1p) v(xdut.v1n) v(xdut.vcmo)
 + v(xdut.t0) v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4) v(xdut.t5) v(xdut.t6)
 run

@@ -159,6 +159,9 @@ proc loop::decode {path vref vdd} {
     for {set j 0} {$j < 7} {incr j} { lappend therm [column $record "v(xdut.t$j)"] }
     set inp [column $record v(inp)]
     set inn [column $record v(inn)]
+    set v1p [column $record v(xdut.v1p)]
+    set v1n [column $record v(xdut.v1n)]
+    set v1 {}
     set codes {}
     set inputs {}
     set mismatches 0
@@ -180,6 +183,7 @@ proc loop::decode {path vref vdd} {
         lappend codes $code
         set sample [expr {$start + 0.45 * $period}]
         lappend inputs [expr {[value_at $times $inp $sample] - [value_at $times $inn $sample]}]
+        lappend v1 [expr {[value_at $times $v1p $sample] - [value_at $times $v1n $sample]}]
     }
 
     # take each level's sinc2-weighted mean after the settling cycles
@@ -210,5 +214,87 @@ proc loop::decode {path vref vdd} {
     }
 
     return [dict create levels $results mean_error_pct $worst period $period release $release \
-        mismatches $mismatches v1p_peak [lindex $peaks 0] v1n_peak [lindex $peaks 1] codes $codes]
+        mismatches $mismatches v1p_peak [lindex $peaks 0] v1n_peak [lindex $peaks 1] codes $codes \
+        inputs $inputs v1 $v1 vref $vref]
+}
+
+# INT1 steps of a decoded record over each level's window, fitted to dv = b (x - y) + a v1 + c
+proc loop::int1_steps {result} {
+    variable levels
+    variable cycles_per_level
+    variable settle
+    variable window
+    set vref [dict get $result vref]
+    set codes [dict get $result codes]
+    set inputs [dict get $result inputs]
+    set v1 [dict get $result v1]
+    set rows {}
+    for {set level 0} {$level < $levels} {incr level} {
+        set first [expr {$level * $cycles_per_level + $settle}]
+        for {set m $first} {$m < $first + $window - 1} {incr m} {
+            set y [expr {$vref * (2.0 * [lindex $codes $m] - 7.0) / 7.0}]
+            set v [lindex $v1 $m]
+            lappend rows [list [expr {([lindex $inputs $m] - $y) / $vref}] [expr {$v / $vref}] 1.0 \
+                [expr {([lindex $v1 [expr {$m + 1}]] - $v) / $vref}]]
+        }
+    }
+    return [int1_fit $rows]
+}
+
+# Least-squares fit of the INT1 steps: rows of {x - y, v1, 1, dv}, all in full scale
+proc loop::int1_fit {rows} {
+    # normal equations
+    for {set i 0} {$i < 3} {incr i} {
+        lappend rhs 0.0
+        set row {}
+        for {set j 0} {$j < 3} {incr j} { lappend row 0.0 }
+        lappend matrix $row
+    }
+    foreach r $rows {
+        for {set i 0} {$i < 3} {incr i} {
+            lset rhs $i [expr {[lindex $rhs $i] + [lindex $r $i] * [lindex $r 3]}]
+            for {set j 0} {$j < 3} {incr j} {
+                lset matrix $i $j [expr {[lindex $matrix $i $j] + [lindex $r $i] * [lindex $r $j]}]
+            }
+        }
+    }
+    # Gaussian elimination with partial pivoting
+    set scale 0.0
+    for {set i 0} {$i < 3} {incr i} { set scale [expr {max($scale, abs([lindex $matrix $i $i]))}] }
+    for {set c 0} {$c < 3} {incr c} {
+        set pivot $c
+        for {set i [expr {$c + 1}]} {$i < 3} {incr i} {
+            if {abs([lindex $matrix $i $c]) > abs([lindex $matrix $pivot $c])} { set pivot $i }
+        }
+        if {abs([lindex $matrix $pivot $c]) <= 1e-12 * $scale} {
+            error "INT1 steps cannot be fitted: v1 or the code does not vary"
+        }
+        if {$pivot != $c} {
+            set swap [lindex $matrix $c]; lset matrix $c [lindex $matrix $pivot]; lset matrix $pivot $swap
+            set swap [lindex $rhs $c]; lset rhs $c [lindex $rhs $pivot]; lset rhs $pivot $swap
+        }
+        for {set i [expr {$c + 1}]} {$i < 3} {incr i} {
+            set f [expr {[lindex $matrix $i $c] / [lindex $matrix $c $c]}]
+            for {set j $c} {$j < 3} {incr j} {
+                lset matrix $i $j [expr {[lindex $matrix $i $j] - $f * [lindex $matrix $c $j]}]
+            }
+            lset rhs $i [expr {[lindex $rhs $i] - $f * [lindex $rhs $c]}]
+        }
+    }
+    set solution {0.0 0.0 0.0}
+    for {set i 2} {$i >= 0} {incr i -1} {
+        set sum [lindex $rhs $i]
+        for {set j [expr {$i + 1}]} {$j < 3} {incr j} {
+            set sum [expr {$sum - [lindex $matrix $i $j] * [lindex $solution $j]}]
+        }
+        lset solution $i [expr {$sum / [lindex $matrix $i $i]}]
+    }
+    # largest residual
+    lassign $solution b a c
+    set residual 0.0
+    foreach r $rows {
+        lassign $r u v one dv
+        set residual [expr {max($residual, abs($dv - $b * $u - $a * $v - $c))}]
+    }
+    return [dict create gain $b leak $a offset $c residual $residual]
 }

@@ -23,3 +23,12 @@ puts [format "mean_error_pct = %.4f" [dict get $result mean_error_pct]]
 puts [format "v1p_peak_mv = %.1f" [expr {1000.0 * [dict get $result v1p_peak]}]]
 puts [format "v1n_peak_mv = %.1f" [expr {1000.0 * [dict get $result v1n_peak]}]]
 puts [format "dout_mismatch_cycles = %d" [dict get $result mismatches]]
+
+# INT1 steps against their equation: the simulator's step control shows here
+if {[catch {loop::int1_steps $result} fit]} {
+    puts stderr "loop_post: $fit"
+    exit 1
+}
+puts [format "int1_gain = %.4f" [dict get $fit gain]]
+puts [format "int1_leak = %.5f" [dict get $fit leak]]
+puts [format "int1_step_residual_pct = %.4f" [expr {100.0 * [dict get $fit residual]}]]

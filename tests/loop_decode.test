@@ -56,6 +56,31 @@ test excursion {OTA1 excursion is read per side} -body {
     list [format %.3f [dict get $result v1p_peak]] [format %.3f [dict get $result v1n_peak]]
 } -result {0.150 0.150}
 
+test int1-fit {the INT1 step fit recovers a known gain, leak and offset} -body {
+    set fit [loop::int1_steps [decode_levels {-0.55 0.08 0.62} {-0.55 0.08 0.62} int1 {0.98 -0.01 0.0005}]]
+    list [format %.4f [dict get $fit gain]] [format %.4f [dict get $fit leak]] \
+        [format %.5f [dict get $fit offset]] [expr {[dict get $fit residual] < 1e-6}]
+} -result {0.9800 -0.0100 0.00050 1}
+
+test int1-miss {one step off by 0.01 of full scale shows in the residual} -body {
+    lassign [modulated_codes {-0.55 0.08 0.62}] codes ignored
+    set inputs {}
+    foreach x {-0.55 0.08 0.62} { for {set i 0} {$i < 150} {incr i} { lappend inputs $x } }
+    lset inputs 200 [expr {[lindex $inputs 200] + 0.01}]
+    set path [file join $scratch miss.dat]
+    write_record $path $codes $inputs int1 {1.0 0.0 0.0}
+    set result [loop::decode $path 1.0 1.2]
+    set inputs [dict get $result inputs]
+    lset inputs 200 [expr {[lindex $inputs 200] - 0.01}]
+    dict set result inputs $inputs
+    set residual [dict get [loop::int1_steps $result] residual]
+    expr {$residual > 0.008 && $residual < 0.011}
+} -result 1
+
+test int1-still {a record whose v1 never moves cannot be fitted} -body {
+    loop::int1_steps [decode_levels {-0.55 0.08 0.62} {-0.55 0.08 0.62}]
+} -returnCodes error -match glob -result {INT1 steps cannot be fitted*}
+
 test truncated {a record cut short fails} -body {
     set path [file join $scratch short.dat]
     lassign [modulated_codes {0.1 0.2 0.3}] codes inputs

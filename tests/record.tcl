@@ -1,8 +1,9 @@
 # Synthetic loop records
 
-# Write a record whose cycle m carries code k(m) and input x(m) (fraction of vref)
+# Write a record whose cycle m carries code k(m) and input x(m) (fraction of vref); with
+# int1 {b a c} the differential v1 follows v1(m+1) = v1(m) + b (x - y) + a v1(m) + c
 proc write_record {path codes inputs args} {
-    set options [dict merge {period 1e-6 vdd 1.2 vref 1.0 release_cycles 3 therm_offset 0 excursion 0.1} $args]
+    set options [dict merge {period 1e-6 vdd 1.2 vref 1.0 release_cycles 3 therm_offset 0 excursion 0.1 int1 {}} $args]
     dict with options {}
     set fd [open $path w]
     puts $fd "time v(clk) v(xdut.hold) v(d0) v(d1) v(d2) v(xdut.t0) v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4) v(xdut.t5) v(xdut.t6) v(inp) v(inn) v(xdut.v1p) v(xdut.v1n) v(xdut.vcmo)"
@@ -11,6 +12,7 @@ proc write_record {path codes inputs args} {
     set dout 0
     set therm 0
     set x [lindex $inputs 0]
+    set v1 [expr {2.0 * $excursion}]
     for {set m -$release_cycles} {$m < $count + 2} {incr m} {
         set start [expr {($m + $release_cycles + 1) * $period}]
         set hold [expr {$m < 0 ? $vdd : 0.0}]
@@ -36,8 +38,13 @@ proc write_record {path codes inputs args} {
             foreach bit {0 1 2} { lappend row [expr {($code >> $bit) & 1 ? $vdd : 0.0}] }
             for {set j 0} {$j < 7} {incr j} { lappend row [expr {$j < $fired ? $vdd : 0.0}] }
             lappend row [expr {0.5 + $x * $vref / 2}] [expr {0.5 - $x * $vref / 2}]
-            lappend row [expr {0.45 + $excursion}] [expr {0.45 - $excursion}] 0.45
+            lappend row [expr {0.45 + $v1 / 2}] [expr {0.45 - $v1 / 2}] 0.45
             puts $fd [join $row " "]
+        }
+        if {[llength $int1] == 3 && $m >= 0 && $m < $count} {
+            lassign $int1 b a c
+            set y [expr {$vref * (2.0 * $k - 7.0) / 7.0}]
+            set v1 [expr {$v1 + $b * ($x * $vref - $y) + $a * $v1 + $c}]
         }
         set dout $k
         set therm [expr {$k + $therm_offset}]
