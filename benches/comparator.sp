@@ -45,6 +45,9 @@ rinp inp_src INP 50
 binn inn_src 0 v = {vcm} - v(ud)/2
 rinn inn_src INN 50
 
+* Gear and reltol 1e-4: without them a few mismatch samples stopped with "timestep too small" near a
+* metastable decision. 1 Tohm from every node to ground: the summer plates float in phi2 at the
+* operating point (bench-operating-point.md).
 .option method=gear reltol=1e-4 rshunt=1e12
 
 * start the set-reset latch cleared, as PD leaves it: an operating point at the latch's

@@ -60,19 +60,29 @@ cd2 d2 0 5f
 * source stepping and the transient operating point fail without it; it draws about 1 pA a node.
 .option rshunt=1e12
 
-* Step windows: a breakpoint every 2.5 ns from 2.5 ns before each CLK fall to 47.5 ns after it
-* (phi2, P2D, LAT, DAC plates) and from 2.5 ns before each CLK rise to 30 ns after it (phi1, LCLK,
-* select lines). After a breakpoint ngspice starts at a tenth of the spacing and doubles, so no step
-* in a window exceeds 1 ns. PSP103 through OSDI has no voltage limiting and a retry starts from the
-* failed iterate, so a longer step onto an internal edge diverged (doc/notes/loop-stop.md).
-* The source drives only its own resistor.
-vwin win 0 pwl(0 0 2.5n 0 5n 0 7.5n 0 10n 0 12.5n 0 15n 0 17.5n 0 20n 0 22.5n 0 25n 0 27.5n 0
-+ 30n 0 32.5n 0 35n 0 37.5n 0 40n 0 42.5n 0 45n 0 47.5n 0
-+ {period / 2 - 2.5n} 0 {period / 2} 0 {period / 2 + 2.5n} 0 {period / 2 + 5n} 0
-+ {period / 2 + 7.5n} 0 {period / 2 + 10n} 0 {period / 2 + 12.5n} 0 {period / 2 + 15n} 0
-+ {period / 2 + 17.5n} 0 {period / 2 + 20n} 0 {period / 2 + 22.5n} 0 {period / 2 + 25n} 0
-+ {period / 2 + 27.5n} 0 {period / 2 + 30n} 0 {period - 2.5n} 0 {period} 0) r=0
-rwin win 0 1k
+* step windows: no step onto an internal edge exceeds 1 ns (doc/notes/loop-stop.md)
+.include $ROOT/benches/step_windows.inc
+
+* Integrator release: RST falls a few ns after the CLK rise one period after HOLD falls. At the
+* ff_wcs crossing (outside CI) the loop stopped 6.9 ns after that rise on steps of 0.16 to 0.6 ns;
+* a breakpoint every 0.5 ns through that one rise keeps its steps under 0.2 ns.
+vrst rstwin 0 pwl({start + period - 2.5n} 0 {start + period - 2n} 0 {start + period - 1.5n} 0
++ {start + period - 1n} 0 {start + period - 0.5n} 0 {start + period + 0n} 0
++ {start + period + 0.5n} 0 {start + period + 1n} 0 {start + period + 1.5n} 0
++ {start + period + 2n} 0 {start + period + 2.5n} 0 {start + period + 3n} 0
++ {start + period + 3.5n} 0 {start + period + 4n} 0 {start + period + 4.5n} 0
++ {start + period + 5n} 0 {start + period + 5.5n} 0 {start + period + 6n} 0
++ {start + period + 6.5n} 0 {start + period + 7n} 0 {start + period + 7.5n} 0
++ {start + period + 8n} 0 {start + period + 8.5n} 0 {start + period + 9n} 0
++ {start + period + 9.5n} 0 {start + period + 10n} 0 {start + period + 10.5n} 0
++ {start + period + 11n} 0 {start + period + 11.5n} 0 {start + period + 12n} 0
++ {start + period + 12.5n} 0 {start + period + 13n} 0 {start + period + 13.5n} 0
++ {start + period + 14n} 0 {start + period + 14.5n} 0 {start + period + 15n} 0
++ {start + period + 15.5n} 0 {start + period + 16n} 0 {start + period + 16.5n} 0
++ {start + period + 17n} 0 {start + period + 17.5n} 0 {start + period + 18n} 0
++ {start + period + 18.5n} 0 {start + period + 19n} 0 {start + period + 19.5n} 0
++ {start + period + 20n} 0)
+rrst rstwin 0 1k
 
 .tran {period / 20} {stop}
 

@@ -11,6 +11,8 @@
 .param release = {resets * period}
 .param stop = {(resets + runs) * period + period / 2 - 5n}
 
+* Gear for the settling transient before the held phase, kept from the first landing: a tt 4 MHz copy
+* at trapezoidal gave the same margins within 0.2 deg, and other corners were not rerun without it.
 .option method=gear
 
 * supply

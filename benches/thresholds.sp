@@ -96,6 +96,9 @@ rxp xp_src XP 50
 bxn xn_src 0 v = 0.5 - v(u)/2
 rxn xn_src XN 50
 
+* Gear and reltol 1e-4: the default tolerance moved the outer thresholds by up to 40 mV and stopped
+* samples near a metastable decision. 1 Tohm from every node to ground: the summer bottom plates
+* float in phi2 at the operating point (bench-operating-point.md, quantizer.md).
 .option method=gear reltol=1e-4 rshunt=1e12
 
 .control

@@ -53,15 +53,8 @@ vhalf half 0 {vdd / 2}
 * source stepping and the transient operating point fail without it; it draws about 1 pA a node.
 .option rshunt=1e12
 
-* Step windows, as in the loop bench: a breakpoint every 2.5 ns around each CLK edge, so no step
-* onto an internal edge exceeds 1 ns (doc/notes/loop-stop.md). The source drives only its resistor.
-vwin win 0 pwl(0 0 2.5n 0 5n 0 7.5n 0 10n 0 12.5n 0 15n 0 17.5n 0 20n 0 22.5n 0 25n 0 27.5n 0
-+ 30n 0 32.5n 0 35n 0 37.5n 0 40n 0 42.5n 0 45n 0 47.5n 0
-+ {period / 2 - 2.5n} 0 {period / 2} 0 {period / 2 + 2.5n} 0 {period / 2 + 5n} 0
-+ {period / 2 + 7.5n} 0 {period / 2 + 10n} 0 {period / 2 + 12.5n} 0 {period / 2 + 15n} 0
-+ {period / 2 + 17.5n} 0 {period / 2 + 20n} 0 {period / 2 + 22.5n} 0 {period / 2 + 25n} 0
-+ {period / 2 + 27.5n} 0 {period / 2 + 30n} 0 {period - 2.5n} 0 {period} 0) r=0
-rwin win 0 1k
+* step windows: no step onto an internal edge exceeds 1 ns (doc/notes/loop-stop.md)
+.include $ROOT/benches/step_windows.inc
 
 .tran {period / 20} {stop}
 

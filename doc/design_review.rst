@@ -29,8 +29,9 @@ Severity is *blocks* (a row cannot be met without the fix) or *risk* (a row can 
        +0.62 of full scale each output headed 0.45 V away from VCMO and clipped.
      - risk mean_code, SNDR
      - The Cs1 bottom-plate short closes on phi2d together with the DAC, so OTA1 steps only by x - y.
-     - ``loop`` bench prints ``v1p_peak_mv`` and ``v1n_peak_mv`` (within 200 mV of VCMO). No loop run has
-       finished yet (see doc/notes/loop-timestep.md), so the figure is not shown yet.
+     - ``loop`` bench prints ``v1p_peak_mv`` and ``v1n_peak_mv`` (within 200 mV of VCMO): 334.7 to
+       458.1 mV per side in the CI run of commit 29d8107, every corner and mode, over every time point
+       after the release. Not met; listed in signoff/pending (v1-excursion).
    * - R3
      - Pointer and DOUT registers on the bench clock edge either changed the selection while phi2d still
        connected the DAC or sampled therm while the comparators resolved. One wrong code moves the sinc2
@@ -39,7 +40,7 @@ Severity is *blocks* (a row cannot be met without the fix) or *risk* (a row can 
      - Both registers clock on phi1 rising from the clock generator (LCLK), when the DAC is off and the SR
        latches hold therm.
      - ``loop`` bench prints ``dout_mismatch_cycles``, the cycles where DOUT differs from therm read in
-       mid-phi2 (zero). Not shown yet, as for R2.
+       mid-phi2 (zero): 0 in all six runs of the CI run of commit 29d8107.
    * - R4
      - Comparator pairs at the 0.5 V tap common mode sat in weak inversion at slow, with a linear range of
        about 55 mV against a 171 mV outer tap difference, so the outer thresholds were lost. The summer
@@ -124,34 +125,35 @@ Severity is *blocks* (a row cannot be met without the fix) or *risk* (a row can 
      - Not built yet: comes with the drawn core (listed in signoff/pending).
    * - R14
      - Whole-circuit transients stop with "timestep too small" at a fixed instant of each deck, most often
-       20 to 27 ns after a CLK fall where P2D rises; options only move the stop. PSP103 through OSDI has
-       no voltage limiting, so a long step across a fast edge sends Newton iterates to hundreds of volts,
-       and ngspice retries the shorter step from that failed iterate.
+       20 to 33 ns after a CLK fall where P2D rises and LAT falls; options only move the stop. PSP103
+       through OSDI has no voltage limiting, so a long step onto a fast edge sends Newton iterates to
+       hundreds of volts, and ngspice retries the shorter step from that failed iterate.
      - blocks function_typical, mean_code, power, wake_time
-     - The DAC plate switches are single devices behind static gates (no series stack); the comparator
-       lost its self-timed chain (26 devices); the loop and wake benches start from the power-down
-       operating point; the logic's inputs pass through kit buffers, its output bridges drive the kit
-       buffers through 2 kohm, and HOLD takes PD through a kit OR2. Runs still stop at other edges
-       (C1 and LCLK, the P2D fall), so the fault stays open.
-     - ``loop`` bench at every corner and mode; doc/notes/loop-stop.md holds the decks, the stops and
-       the diagnostic runs. Listed in signoff/pending.
+     - First the circuit: DAC plate switches behind static gates, a 26-device comparator, benches from
+       the power-down operating point, kit buffers on the logic's inputs and outputs. Then the step:
+       the loop and wake benches put a breakpoint every 2.5 ns from 2.5 ns before to 47.5 ns after each
+       CLK fall and to 30 ns after each CLK rise, so no step onto an internal edge exceeds 1 ns, and
+       keep trtol 1 for the steps through it.
+     - ``loop`` and ``wake`` benches at every corner and mode: all twelve runs reach their end in the CI
+       run of commit 29d8107; doc/notes/loop-stop.md holds the stopped decks, the diagnostic runs and the
+       runs with the windows.
    * - R15
      - A loop run costs 14 to 18 s of CPU a clock at 4 MHz; 420 of the 865 MOS devices sit in the seven
        comparators and 123 in the clock generator.
      - blocks the CI time budget
      - Comparator of 26 devices (182 for the seven) with the offset row still met; clock generator of
-       90 devices; only measured nodes saved. xtrtol 7 was dropped again (R22).
-     - README run-time table from the CI run. The tt 4 MHz loop that reached its end took 33 minutes
-       at xtrtol 7 (doc/notes/dac-series-stacks.md); at trtol 1 a 4 MHz clock costs about 6.7 s (CI run
-       of commit 8868dbb), about 53 minutes a run. Over the 20 minute budget; listed in signoff/pending.
+       90 devices; only measured nodes saved. xtrtol 7 halves the time within the step windows but
+       stopped three of six runs, so the benches keep trtol 1.
+     - README run-time table from the CI run. Over the 20 minute budget; listed in signoff/pending
+       (loop-runtime) with doc/notes/loop-runtime.md.
    * - R16
      - A power-down release while CLK is high makes a runt phi1 and LCLK edge that the wake sequencer
        counts, so the reset lasts 5.91 us at 4 MHz.
      - risk wake_time
      - CLK passes a gate latch that opens only while CLK is low.
      - ``wake`` bench releases PD a quarter period after a CLK rise, prints ``clk_high_at_release``
-       and ``reset_width_us``: 6.44 us at 4 MHz and 7.76 us at 1 MHz with the integrator reset of R20
-       (CI run of commit 8868dbb).
+       and ``reset_width_us``: 6.44 us at 4 MHz and 7.76 us at 1 MHz with the integrator reset of R20,
+       at every corner (CI run of commit 29d8107).
    * - R17
      - The power bench carries the logic as standard cells; from a supply ramp it stopped at 66 ns, from
        an operating point its 1 MHz run failed, so neither power row had a figure.
@@ -159,7 +161,7 @@ Severity is *blocks* (a row cannot be met without the fix) or *risk* (a row can 
      - The power bench runs the whole circuit with the standard-cell logic at reltol 1e-4 and trtol 1,
        which the kit flops need to count the wake sequence.
      - ``power`` bench at tt in both modes: 132.3 uW at 4 MHz and 37.6 uW at 1 MHz in the CI run of
-       commit 8868dbb.
+       commit 29d8107.
    * - R18
      - The leaf schematics were grids of devices with a label on every pin, drafted by a script, so no
        wire showed the topology.
@@ -173,8 +175,8 @@ Severity is *blocks* (a row cannot be met without the fix) or *risk* (a row can 
        centre tap.
      - risk wake_time, the first codes, robustness of whole-circuit runs
      - HOLD parks the phases in phi1 with the summer reset, the DAC pair short and LAT low.
-     - ``wake`` bench prints ``summer_cm_to_tap_mv`` at the end of the reset: -1.43 mV at tt, 4 MHz, and within
-       2.0 mV in the five runs that reach their end (CI run of commit 8868dbb).
+     - ``wake`` bench prints ``summer_cm_to_tap_mv`` at the end of the reset: -1.48 mV at tt, 4 MHz, and
+       within 2.1 mV in all six runs (CI run of commit 29d8107).
    * - R20
      - HOLD parks the summer in reset with its bottom plates on x, v1 and v2, so the first decision
        after the wake sees u = 0 whatever the input, and the integrators took it in: at -0.55 of full
@@ -192,21 +194,24 @@ Severity is *blocks* (a row cannot be met without the fix) or *risk* (a row can 
      - The loop and wake benches take the logic as XSPICE gates and flops from the Yosys generic-gate
        netlist of the same source; XSPICE backs up their events with a rejected step.
      - A tt 4 MHz loop deck outside CI: the select lines held their codes in all 34 P2D windows
-       (doc/notes/logic-cosim-lost-output.md). In the CI run of commit 8868dbb the partial loop records
-       decode -0.55 of full scale within 0.014 % at tt and fast, with DOUT equal to therm in every
-       cycle (README).
+       (doc/notes/logic-cosim-lost-output.md). In the CI run of commit 29d8107 all six loop runs decode
+       their three levels within 0.027 % of full scale, with DOUT equal to therm in every cycle.
    * - R22
      - At xtrtol 7 the integrator steps of the loop missed v1 + x - y by up to 0.03 of full scale, in
        step with the code, with the lean comparator; the decoded level then depends on the step
        control.
      - risk mean_code, model_agreement
-     - The loop deck runs at trtol 1, which the XSPICE logic sets; the miss is then 0.009 at most.
-     - Decks outside CI at xtrtol 7, trtol 1 and xtrtol 7 with reltol 1e-4 (doc/notes/loop-runtime.md).
+     - The miss came from long steps across the edges. Within the step windows of R14 the INT1 steps
+       fit dv = b (x - y) + a v1 + c to 0.0063 % of full scale at xtrtol 7 and 0.0034 % at trtol 1; the
+       benches keep trtol 1 (R14).
+     - Every ``loop`` run prints ``int1_gain``, ``int1_leak`` and ``int1_step_residual_pct``: 0.022 to
+       0.024 % at 1 MHz and tt, 0.13 and 0.20 % at fast and slow 4 MHz (CI run of commit 29d8107); the
+       decks outside CI are in doc/notes/loop-runtime.md.
    * - R23
      - With LAT falling about 8 ns into phi2 (a deck outside CI) the comparator outputs changed at
        the LAT fall in 16 of 34 clocks: both first-stage drains rise at precharge, and the second
        stage can pass a pulse to the output latch.
      - risk mean_code
-     - None yet; with the drawn LAT from D2 no output changed in the 861 clocks of the six CI loop
-       records of commit c1d3c05.
+     - None yet; with the drawn LAT from D2 no output changed at the LAT fall in the 2700 clocks of the
+       six whole loop records of the CI run of commit 29d8107.
      - Open in signoff/pending (comparator-precharge-race); doc/notes/comparator-precharge-race.md.

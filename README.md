@@ -21,16 +21,16 @@ that sets the full scale. A pin selects a 1 MHz clock at low bias or a 4 MHz clo
 
 ## Results
 
-The figures below come from one `signoff run signoff/sakmod.toml` in a clean clone of commit 8868dbb
+The figures below come from one `signoff run signoff/sakmod.toml` in a clean clone of commit 29d8107
 (the CI run of 2026-12-24, `.ci/run`), on the schematics with estimated wire loads; nothing here is
 extracted or from a model yet. Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives)
 and fast (ff, 1.32 V, 85 C, bcs passives); modes are 1 MHz (FAST low) and 4 MHz (FAST high).
 
 | row | limit | result | where | status |
 |---|---|---|---|---|
-| function_typical, mean code at tt | 0.5 % FS | no figure: the 1 MHz run stopped at 168.0 us with "timestep too small", the 4 MHz run at 92.0 us | tt, both modes | not met |
-| mean_code, every corner | 0.5 % FS | no figure: every run stopped with "timestep too small" (slow 15.0 and 11.3 us, fast 61.0 and 78.8 us) | all | not met |
-| wake_time | 10 us | 6.57 us (4 MHz) and 8.26 us (1 MHz) in five runs; the slow 4 MHz run stopped at 8.03 us | all, both modes | not met (voided run) |
+| function_typical, mean code at tt | 0.5 % FS | 0.0137 % FS in both modes | tt, both modes | met |
+| mean_code, every corner | 0.5 % FS | 0.0261 % FS (fast, 1 MHz); from 0.0082 % (slow, 4 MHz) | all, both modes | met |
+| wake_time | 10 us | 8.259 us (slow, 1 MHz); 6.568 to 6.571 us at 4 MHz | all, both modes | met |
 | bias_startup, ramp over release | 0.98 to 1.02 | 1.000 | all, both modes | met |
 | int1_pm_dm | 55 deg | 72.5 deg (fast, 4 MHz) | all, both modes, lower of phi1 and phi2 | met |
 | int1_pm_cm | 55 deg | 88.7 deg (slow, 4 MHz) | all, both modes | met |
@@ -46,24 +46,24 @@ and fast (ff, 1.32 V, 85 C, bcs passives); modes are 1 MHz (FAST low) and 4 MHz 
 | sndr_1mhz, sndr_4mhz, model_agreement | | the real-number model is not built yet | | open |
 | flow_violations, slack_slow, slack_fast | | the logic's flow is not set up yet | | open |
 
-The whole-circuit stops are explained in doc/notes/loop-stop.md; they come 25 to 33 ns after a CLK
-fall, where P2D rises and LAT falls. Up to its stop each loop run converts: the project's decoder
-(scripts/loop_decode.tcl, with its level count set to the levels that a partial record holds) reads
-the records of the same CI run as below. These are not row figures, since a row needs all three
-levels.
+Every loop and wake run reaches its end. The loop and wake benches put a breakpoint every 2.5 ns
+around each CLK edge, so no step onto an internal edge exceeds 1 ns, and run at trtol 1
+(doc/notes/loop-stop.md). The loop bench also prints the review figures of the same run:
 
-| run | level -0.55 FS | level +0.08 FS | DOUT differs from therm | v1 peak per side |
+| run | worst level error | v1 peak per side | DOUT differs from therm | INT1 fit b, a, largest residual |
 |---|---|---|---|---|
-| tt, 4 MHz (stopped at 92.0 us) | error 0.014 % | error 0.0055 % | 0 cycles | 0.364 and 0.423 V |
-| tt, 1 MHz (stopped at 168.0 us) | error 0.014 % | | 0 cycles | 0.331 and 0.456 V |
-| fast, 4 MHz (stopped at 78.8 us) | error 0.014 % | | 0 cycles | 0.334 and 0.341 V |
+| tt, 1 MHz | 0.0137 % | 383.5 and 458.1 mV | 0 cycles | 0.9819, -0.0112, 0.022 % FS |
+| tt, 4 MHz | 0.0137 % | 356.7 and 423.9 mV | 0 cycles | 0.9829, -0.0106, 0.024 % FS |
+| slow, 1 MHz | 0.0137 % | 346.3 and 439.2 mV | 0 cycles | 0.9773, -0.0144, 0.022 % FS |
+| slow, 4 MHz | 0.0082 % | 360.3 and 408.3 mV | 0 cycles | 0.9777, -0.0116, 0.201 % FS |
+| fast, 1 MHz | 0.0261 % | 358.9 and 358.2 mV | 0 cycles | 0.9844, -0.0093, 0.023 % FS |
+| fast, 4 MHz | 0.0192 % | 348.3 and 334.7 mV | 0 cycles | 0.9822, -0.0108, 0.130 % FS |
 
-The former comparator-loop regression had three causes outside the comparator, each fixed and
-recorded (R20 to R22 in doc/design_review.rst): the first decision after the wake was integrated,
-the d_cosim logic lost select-line changes, and xtrtol 7 made the integrator steps miss by up to 0.03
-of full scale. The loop deck now runs at trtol 1. The same CI wake runs give a reset of 6.44 us at
-4 MHz and 7.76 us at 1 MHz after a release during CLK high (one clock more than before, for the
-integrator reset), with the summer top plates within 2.0 mV of the ladder centre tap when it ends.
+The v1 peaks exceed the 200 mV that the plan review set for OTA1's excursion (R2 in
+doc/design_review.rst), and stand in signoff/pending. The INT1 fit takes each settled clock's step
+of v1 against b (x - y) + a v1 + c; b and a are the integrator's gain and leak. The wake runs give a
+reset of 6.44 us at 4 MHz and 7.76 us at 1 MHz after a release during CLK high, with the summer top
+plates within 2.1 mV of the ladder centre tap when it ends.
 
 Figures of the blocks on their own benches, from `signoff sim` runs on the schematics:
 
@@ -139,7 +139,7 @@ SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
 | command | what it does |
 |---|---|
-| `make` | builds the netlists and the logic, then runs the whole loop at the typical corner in both modes and prints the decoded levels (the loop runs do not finish yet, see signoff/pending) |
+| `make` | builds the netlists and the logic, then runs the whole loop at the typical corner in both modes and prints the decoded levels (about an hour) |
 | `make check` | builds everything from source, runs the tests (ending with 'N passed, N failed'), prints signoff/pending and runs `signoff run signoff/sakmod.toml` whole |
 
 While you work on one block, run its bench at one corner, for example
@@ -153,7 +153,7 @@ CI (`.ci/run`) installs the Debian packages it uses and runs `make check` with a
 | xschem/ | leaf cells, one schematic each, with the reason for each size beside the device |
 | spice/ | assemblies sakmod_int1, sakmod_int2, sakmod_quantizer and the top level sakmod |
 | rtl/ | sakmod_logic.sv (DWA pointer, selection, wake sequencer, DOUT) and its builds (logic.mk) |
-| benches/ | ngspice decks and the DWA testbench (dwa.tcl) |
+| benches/ | ngspice decks, the step windows that the loop and wake decks include (step_windows.inc) and the DWA testbench (dwa.tcl) |
 | scripts/ | loop decoder (loop_decode.tcl), the loop bench's measurement (loop_post.tcl) and a bench run at a crossing (crossing.tcl) |
 | tests/ | tcltest tests of the decoder (cases/ holds their inputs) and the planted faults (faults/) |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
@@ -161,20 +161,20 @@ CI (`.ci/run`) installs the Debian packages it uses and runs `make check` with a
 
 ## Run times
 
-Wall time of one single-threaded run in the CI run of commit 8868dbb, with 8 cores shared by up to
-ten runs, so a run on an idle core is shorter. A run that stopped early shows the time to its stop.
+Wall time of one single-threaded run in the CI run of commit 29d8107, with 8 cores shared by up to
+eight runs, so a run on an idle core is shorter.
 
 | bench | tt, 1 MHz | tt, 4 MHz | slow, 1 MHz | slow, 4 MHz |
 |---|---|---|---|---|
-| loop | 1209 s (stopped at 168.0 us) | 2451 s (stopped at 92.0 us) | 89 s (stopped at 15.0 us) | 199 s (stopped at 11.3 us) |
-| wake | 74 s | 299 s | 85 s | 82 s (stopped at 8.03 us) |
-| stability | 34 s | 42 s | 31 s | 50 s |
-| startup | 4 s | 5 s | 4 s | 4 s |
-| power (tt only) | 704 s | 980 s | | |
-| powerdown (no mode) | 94 s at tt | | 263 s | |
-| comparator (tt only) | about 10 s a sample, 30 samples | | | |
+| loop | 3710 s | 3655 s | 3509 s | 3500 s |
+| wake | 82 s | 352 s | 87 s | 363 s |
+| stability | 34 s | 45 s | 39 s | 75 s |
+| startup | 4 s | 5 s | 4 s | 5 s |
+| power (tt only) | 711 s | 997 s | | |
+| powerdown (no mode) | 78 s at tt | | 260 s | |
+| comparator (tt only) | about 9 s a sample, 30 samples | | | |
 
-The whole `.ci/run` took about 41 minutes, most of it the tt and fast 4 MHz loop runs, which stopped
-after 41 and 36 minutes. At trtol 1 a 4 MHz loop clock costs about 6.7 s of wall time here, so a
-whole tt 4 MHz run of 481 clocks would take about 53 minutes, over the 20 minute budget; doc/notes/loop-runtime.md
-gives the cost, and the miss is listed in signoff/pending.
+The whole `.ci/run` took about 67 minutes, most of it the six loop runs, which ran side by side for
+58 to 62 minutes each. That misses the 20 minute budget of a loop run and the 60 minutes of the whole
+run; doc/notes/loop-runtime.md gives the cost and what was tried, and the miss is listed in
+signoff/pending. The loop bench's time-out in signoff/sakmod.toml is 120 minutes for that reason.

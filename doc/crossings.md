@@ -25,7 +25,10 @@ commit 62068a5, before the DAC got its static gates (which moved the int1 margin
 a02c2f0, whose circuit is that of d6e6c82: the lean comparator, the DAC with static gates and the
 clock generator with its LAT gate. The clock generator was run again on 2026-12-24 on commit 3be0a5f,
 with its integrator reset latch; that rerun gave the same non-overlap and phi2d figures within
-0.02 ns and the RST figures in its rows.
+0.02 ns and the RST figures in its rows. The wake runs were made on 2026-12-24 on commit 29d8107,
+with the step windows, from `signoff sim signoff/sakmod.toml wake --corner tt --at fast=0,1`, and
+the loop runs likewise from a tt loop deck of that commit; their figures are those that
+scripts/loop_post.tcl prints from each run's record.
 
 ## Results
 
@@ -44,6 +47,10 @@ with its integrator reset latch; that rerun gave the same non-overlap and phi2d 
 | clock generator | clkgen, 4 MHz | fast_hot_low | 1.83 ns, 2.16 ns, 16.8 ns, LAT fall 3.8 ns after; RST released 2.8 ns after that phi2 | met |
 | clock generator | clkgen, 4 MHz | ss_bcs | 2.33 ns, 2.94 ns, 21.4 ns, LAT fall 2.6 ns before; RST released 3.9 ns after that phi2 | met |
 | clock generator | clkgen, 4 MHz | ff_wcs | 2.67 ns, 2.71 ns, 20.5 ns, LAT fall 7.9 ns after; RST released 3.3 ns after that phi2 | met |
+| whole circuit | wake, 1 MHz | slow_cold_low, fast_hot_low, ss_bcs, ff_wcs | wake_us 8.259, 8.256, 8.257, 8.257; reset 7.76 us; summer plates -1.71 to -0.41 mV from the tap | met (10 us) |
+| whole circuit | wake, 4 MHz | slow_cold_low, fast_hot_low, ss_bcs, ff_wcs | wake_us 6.571, 6.568, 6.569, 6.570; reset 6.44 us; summer plates -0.65 to +0.38 mV from the tap | met |
+| whole circuit | loop, 1 MHz | slow_cold_low, fast_hot_low, ss_bcs | mean_error_pct 0.0137, 0.0261, 0.0192; v1 peak up to 439.2 mV; DOUT equals therm in every cycle | met (0.5 % FS); v1 peak as at the corners (signoff/pending) |
+| whole circuit | loop, 4 MHz | slow_cold_low, fast_hot_low, ss_bcs | mean_error_pct 0.0082, 0.0206, 0.0137; v1 peak up to 408.3 mV; DOUT equals therm in every cycle | met |
 
 The threshold gain is the fitted slope of the seven thresholds against their ideal values, so 0.936
 at ff_wcs means the thresholds sit 6% inside their design values there. The error is 0.20 LSB at the
@@ -52,6 +59,6 @@ that shapes it, but it is larger than any figure at the sign-off corners (20.1 m
 
 ## Not run
 
-The DAC has no bench of its own. The loop, wake and power benches hold the whole circuit and stop at
-some corners (see the note on whole-circuit stops), so they were not run at the crossings. The
-logic's benches (dwa) have no analog corner.
+The DAC has no bench of its own; the loop and wake benches hold it. The power bench, which holds the
+whole circuit with the logic as standard cells and judges power at tt only, was not run at the
+crossings. The logic's benches (dwa) have no analog corner.

@@ -25,3 +25,7 @@ CLK fall and the next decision in any of the six loop records of the CI run of c
 signoff). A comparator bench that releases the precharge at several times after the decision, and a
 fix that keeps the second stage from leaving its hold state at precharge, are open in
 signoff/pending (comparator-precharge-race).
+
+The six whole loop records of the CI run of commit 29d8107 (every corner and mode, 450 clocks each)
+were read for the times at which each therm line crosses VDD/2: every one of the 3798 crossings came
+2.3 to 5.8 ns after a CLK fall, at the decision, and none near the LAT fall.

@@ -46,9 +46,9 @@ iterate put 322 V on the HOLD buffer. The large cascades that recovered (2047 st
 run stopped at P2D too. In the supply ramp the comparators' self-timed gates and the logic input
 buffers ran away while every device was still below threshold (iterates of 1e13 V).
 
-## Fix
+## First fix: circuit and benches
 
-The circuit and the benches were changed so that no small node swings within one step of a quiet
+The circuit and the benches were first changed so that no small node swings within one step of a quiet
 stretch:
 
 - The DAC plate switches are single devices, each gated by a static NAND or NOR of its select line and
@@ -66,7 +66,7 @@ stretch:
   standard-cell logic, reset by PD, holds HOLD high, and the OR2 makes the d_cosim wrapper do the same.
   It alone did not let the slow operating point converge; the 1 Tohm shunt did.
 
-## Runs
+## Runs after the first fix
 
 The DAC change alone, with the old comparator, took the tt 4 MHz loop to its end for the first time
 (mean_error_pct 0.1222, 33 minutes, see the note on the DAC series stacks). With every change above
@@ -123,12 +123,11 @@ up to 0.42 V in the first clocks), 13 of its 18 decisions matched an ideal quant
 x + 2 v1 + v2 and the other 5 came out one code lower with u within 0.083 of full scale of a
 threshold, and the integrators followed their equations within 0.009 of full scale. These decks ran outside CI; the loop bench in CI runs the same circuit.
 
-## Open
+## Stops after the first fix
 
 A whole-loop run needs a step at each fast edge short enough that the first Newton iterate stays
 near the solution. In the decks above the step grows to 4 ns in the quiet stretch before P2D and
-meets the P2D, LAT and DAC edges there. The rows function_typical, mean_code and wake_time stay in
-signoff/pending.
+meets the P2D, LAT and DAC edges there.
 
 In the CI run of commit 8868dbb (gate-level logic, longer integrator reset, trtol 1) every loop run
 still stops, 25 to 33 ns after a CLK fall: tt 168.0 us (1 MHz) and 92.0 us (4 MHz), slow 15.0 and
@@ -148,3 +147,54 @@ with limiting stopped at 1.50 us or failed their operating point, so clamps are 
 whose comparators hold that node low through an nmos on DL (and DR) while they precharge ran past
 8.03 us and stopped at 15.03 us, 30 ns after a CLK fall ("trouble with node vrefp"): the stop moved
 again, so that change was not taken.
+
+## Fix: step windows
+
+The circuit cannot supply the voltage limiting that the model lacks, so the loop and wake benches
+keep the step short wherever an internal edge can come. Every internal edge follows a CLK edge within
+a fixed delay: phi2, P2D, LAT and the DAC plates within about 35 ns of a CLK fall at every corner, and
+phi1, LCLK, the logic and the select lines a few ns after a CLK rise (the non-overlap of 1.9 to 3.1 ns
+and the gate delays). A PWL source that drives
+only its own resistor (benches/step_windows.inc, included by both decks) puts a breakpoint every 2.5 ns from 2.5 ns before each CLK fall to 47.5 ns
+after it, and from 2.5 ns before each CLK rise to 30 ns after it. After a breakpoint ngspice takes a
+tenth of the spacing and doubles the step, so no step in a window exceeds 1 ns, and the first step
+into an edge starts from a solution a fraction of a nanosecond old. Between the windows nothing
+switches, and the step grows as before. The runs stay at trtol 1, which the XSPICE logic sets.
+
+| deck (copies outside CI, tt unless named) | result |
+|---|---|
+| tt, 4 MHz, largest step 1 ns everywhere | ran past 22.5 us (ended unfinished to free the core) |
+| slow, 4 MHz, largest step 1 ns | ran past 23.5 us; the CI run of commit 8868dbb stopped at 11.3 us |
+| windows to 57.5 ns after both edges, trtol 1, all six corners and modes | ended unfinished after 27 minutes at tt 181.5 and 48.3 us (1 MHz, 4 MHz), slow 189.5 and 51.8 us, fast 183.5 and 50.9 us, past the CI stops of tt 1 MHz and of slow and fast 1 MHz and slow 4 MHz |
+| the same windows, 15 us | the v1 samples of 30 clocks within 0.025 mV of the deck without windows, every code the same |
+| windows as in the benches, xtrtol 7 (`signoff sim ... loop --corner C --at fast=0,1` on a copy) | stopped at tt 1 MHz 88.03 us, fast 4 MHz 20.78 us and fast 1 MHz 98.03 us, each 26 to 27 ns after a CLK fall, inside a window |
+| wake bench with the windows (`signoff sim signoff/sakmod.toml wake --corner slow --at fast=0,1`, and tt) | reached its end in all four runs: slow 4 MHz wake_us 6.571 (it stopped at 8.03 us before), slow 1 MHz 8.259, tt 6.569 and 8.257 |
+
+At xtrtol 7 the step through the LAT fall and the P2D rise grew from 0.2 to 1.08 ns within the
+window, and the run stopped on the 1.08 ns step; at trtol 1 the truncation-error control keeps the
+same steps between 0.02 and 0.15 ns. The windows bound the step into an edge, and trtol 1 the step
+through it, so the benches keep both.
+
+## Runs with the step windows
+
+In the CI run of commit 29d8107 (`.ci/run`, schematic) every loop and wake run reached its end:
+
+| corner | loop, 1 MHz | loop, 4 MHz | wake, 1 MHz | wake, 4 MHz |
+|---|---|---|---|---|
+| tt | mean_error_pct 0.0137, 3710 s | 0.0137, 3655 s | wake_us 8.257 | 6.569 |
+| slow | 0.0137, 3509 s | 0.0082, 3500 s | 8.259 | 6.571 |
+| fast | 0.0261, 3594 s | 0.0192, 3590 s | 8.255 | 6.568 |
+
+The times are wall times on 8 shared cores. Before the windows these runs stopped at tt 168.0 and
+92.0 us, slow 15.0 and 11.3 us and fast 61.0 and 78.8 us (loop), and at slow 4 MHz 8.03 us (wake).
+The wake bench also reached its end at the four crossings in both modes (doc/crossings.md).
+
+## The integrator release at ff_wcs
+
+The loop bench at the crossing ff_wcs (ff, 1.32 V, 85 C, wcs passives; `tclsh scripts/crossing.tcl`
+on a tt deck of commit 29d8107, outside CI) stopped at 1 MHz at 8.507 us, 6.9 ns after the CLK rise
+where RST falls and the integrators leave reset. The truncation-error control had already cut the
+steps there to 0.62, 0.26 and 0.16 ns. A copy whose rise windows put a breakpoint every 0.5 ns
+(steps under 0.2 ns) ran through that edge to its 12 us end. The loop bench therefore adds a
+breakpoint every 0.5 ns from 2.5 ns before to 20 ns after that one CLK rise, at the cost of less
+than one clock's worth of points.
