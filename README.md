@@ -46,7 +46,9 @@ and fast (ff, 1.32 V, 85 C, bcs passives); modes are 1 MHz (FAST low) and 4 MHz 
 | sndr_1mhz, sndr_4mhz, model_agreement | | the real-number model is not built yet | | open |
 | flow_violations, slack_slow, slack_fast | | the logic's flow is not set up yet | | open |
 
-Every loop and wake run reaches its end. The loop and wake benches put a breakpoint every 2.5 ns
+The CI run of commit c55bc9a, which adds a 0.5 ns breakpoint train through the integrator release
+to the loop bench, gave the same row figures; of the loop's review figures only the INT1 residual at
+slow, 4 MHz moved (0.198 % FS). Every loop and wake run reaches its end. The loop and wake benches put a breakpoint every 2.5 ns
 around each CLK edge, so no step onto an internal edge exceeds 1 ns, and run at trtol 1
 (doc/notes/loop-stop.md). The loop bench also prints the review figures of the same run:
 
@@ -174,7 +176,8 @@ eight runs, so a run on an idle core is shorter.
 | powerdown (no mode) | 78 s at tt | | 260 s | |
 | comparator (tt only) | about 9 s a sample, 30 samples | | | |
 
-The whole `.ci/run` took about 67 minutes, most of it the six loop runs, which ran side by side for
+In the CI run of commit c55bc9a, with two runs outside CI sharing the cores, the loop runs took
+4566 to 4949 s and the whole `.ci/run` about 86 minutes. In the run of commit 29d8107 the whole `.ci/run` took about 67 minutes, most of it the six loop runs, which ran side by side for
 58 to 62 minutes each. That misses the 20 minute budget of a loop run and the 60 minutes of the whole
 run; doc/notes/loop-runtime.md gives the cost and what was tried, and the miss is listed in
 signoff/pending. The loop bench's time-out in signoff/sakmod.toml is 120 minutes for that reason.

@@ -51,6 +51,8 @@ scripts/loop_post.tcl prints from each run's record.
 | whole circuit | wake, 4 MHz | slow_cold_low, fast_hot_low, ss_bcs, ff_wcs | wake_us 6.571, 6.568, 6.569, 6.570; reset 6.44 us; summer plates -0.65 to +0.38 mV from the tap | met |
 | whole circuit | loop, 1 MHz | slow_cold_low, fast_hot_low, ss_bcs | mean_error_pct 0.0137, 0.0261, 0.0192; v1 peak up to 439.2 mV; DOUT equals therm in every cycle | met (0.5 % FS); v1 peak as at the corners (signoff/pending) |
 | whole circuit | loop, 4 MHz | slow_cold_low, fast_hot_low, ss_bcs | mean_error_pct 0.0082, 0.0206, 0.0137; v1 peak up to 408.3 mV; DOUT equals therm in every cycle | met |
+| whole circuit | loop, 1 MHz | ff_wcs | stopped at 8.507 us, 6.9 ns after the CLK rise that releases the integrators; with the 0.5 ns breakpoint train through that rise (commit c55bc9a) mean_error_pct 0.0206, v1 peak 401.7 mV, DOUT equals therm in every cycle | mended, met |
+| whole circuit | loop, 4 MHz | ff_wcs | mean_error_pct 0.0192, v1 peak 442.9 mV, DOUT equals therm in every cycle (commit 29d8107) | met |
 
 The threshold gain is the fitted slope of the seven thresholds against their ideal values, so 0.936
 at ff_wcs means the thresholds sit 6% inside their design values there. The error is 0.20 LSB at the

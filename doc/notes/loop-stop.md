@@ -198,3 +198,6 @@ steps there to 0.62, 0.26 and 0.16 ns. A copy whose rise windows put a breakpoin
 (steps under 0.2 ns) ran through that edge to its 12 us end. The loop bench therefore adds a
 breakpoint every 0.5 ns from 2.5 ns before to 20 ns after that one CLK rise, at the cost of less
 than one clock's worth of points.
+
+With that train (commit c55bc9a) the ff_wcs 1 MHz loop run reached its end: mean_error_pct 0.0206,
+DOUT equal to therm in every cycle (doc/crossings.md).
