@@ -1,6 +1,7 @@
 # sakmod build
 
 PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= python3
 export PDK_ROOT
 export PDK := ihp-sg13g2
 BUILD := build
@@ -10,12 +11,16 @@ XSCHEM_HOME := $(CURDIR)/$(BUILD)/home
 LEAF_CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix $(BUILD)/xschem/,$(addsuffix .spice,$(LEAF_CELLS)))
 
-.PHONY: all loop netlists logic check tests signoff clean
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN_CELLS := sakmod_ota1 sakmod_int1_array sakmod_int1_switches sakmod_dac sakmod_int1
+LAYOUTS := $(addprefix $(BUILD)/layout/,$(addsuffix .gds,$(DRAWN_CELLS)))
+
+.PHONY: all loop netlists layout logic check tests signoff clean
 
 # main job: the whole loop at typical, both modes
 all: loop
 
-loop: netlists logic
+loop: netlists layout logic
 	signoff sim signoff/sakmod.toml loop --corner tt --at fast=0,1
 
 netlists: $(NETLISTS)
@@ -28,16 +33,28 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 	  -o $(CURDIR)/$(BUILD)/xschem -N $*.spice $<
 	@grep -q 'IS MISSING' $@ && { echo "missing symbol in $<"; rm -f $@; exit 1; } || true
 
+# draw the first integrator (Magic writes its cell files into the current folder)
+layout: $(LAYOUTS)
+
+$(LAYOUTS) &: layout/sakmod_int1.tcl spice/sakmod_int1.spice $(addprefix $(BUILD)/xschem/,$(addsuffix .spice,$(filter-out sakmod_int1,$(DRAWN_CELLS))))
+	@mkdir -p $(BUILD)/layout
+	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/sakmod_int1.tcl </dev/null
+
 include rtl/logic.mk
 
-check: netlists logic tests signoff
+check: netlists layout logic tests signoff
 
 tests:
 	tclsh tests/all.tcl
 
 signoff:
 	cat signoff/pending
+	signoff run signoff/sakmod_int1.toml -j $(shell nproc)
 	signoff run signoff/sakmod.toml -j $(shell nproc)
 
 clean:
 	rm -rf $(BUILD)
+
+# layout picture for the datasheet (needs the klayout Python module of $PYTHON_EXE)
+doc/sakmod_int1_layout.png: build/layout/sakmod_int1.gds scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py $< $@

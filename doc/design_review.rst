@@ -122,7 +122,10 @@ Severity is *blocks* (a row cannot be met without the fix) or *risk* (a row can 
      - risk int1_pm_dm, int1_pm_cm
      - A second configuration of kind analog for the drawn first integrator, with DRC, LVS and both int1
        phase-margin rows on the extracted netlist at every corner and both modes.
-     - Not built yet: comes with the drawn core (listed in signoff/pending).
+     - signoff/sakmod_int1.toml (kind analog): DRC and LVS of the four leaves and the joined
+       sakmod_int1, and the ``stability`` bench on its flat extraction at every corner in both modes:
+       int1_pm_dm 70.1 deg and int1_pm_cm 88.6 deg at worst (doc/layout.md). The whole-circuit
+       benches of signoff/sakmod.toml simulate the same extraction.
    * - R14
      - Whole-circuit transients stop with "timestep too small" at a fixed instant of each deck, most often
        20 to 33 ns after a CLK fall where P2D rises and LAT falls; options only move the stop. PSP103
@@ -168,7 +171,9 @@ Severity is *blocks* (a row cannot be met without the fix) or *risk* (a row can 
      - risk every row
      - The drafting script is removed; OTA1, the INT1 array and switches, the DAC, the comparator, the
        ladder and the clock generator are drawn by function with wires and a reason beside each size.
-     - Read at the next review; LVS of the drawn core against these schematics comes with the layout.
+     - Read at the next review. LVS of the drawn core matches OTA1, the INT1 array and switches and
+       the DAC against these schematics (signoff/sakmod_int1.toml); the comparator, ladder and clock
+       generator are not drawn.
    * - R19
      - During the 6 us of the wake both phases were low, so the summer top plates, the DAC and Cs1
        bottom plates floated and the summer plates drifted from 0.25 V to 0.21 V against a 0.5 V

@@ -1,10 +1,11 @@
 # Bench run at a crossing of the corners
 #
 # Usage: tclsh scripts/crossing.tcl RUN_FOLDER CROSSING
-# RUN_FOLDER holds run.sp and cells.spice from a `signoff sim` run of the bench at any corner.
-# The deck is copied to build/crossings/, its model sections, temperature and supply are set
-# for the crossing, and it is run with the same start-up file. Figures are printed as the
-# bench prints them. This is a run outside CI; signoff judges only its own corners.
+# RUN_FOLDER holds run.sp and cells.spice from a `signoff sim` run of the bench at any corner,
+# or, for a command bench, its header.spice, cells.spice, .spiceinit and the one deck that the
+# command wrote there. The deck is copied to build/crossings/, its model sections, temperature
+# and supply are set for the crossing, and it is run with the same start-up file. Figures are
+# printed as the bench prints them. This is a run outside CI; signoff judges only its own corners.
 
 set crossings {
     slow_cold_low {process ss vdd 1.08 temp -40 passives wcs}
@@ -19,12 +20,22 @@ if {[llength $argv] != 2 || ![dict exists $crossings [lindex $argv 1]]} {
 }
 lassign $argv source name
 set crossing [dict get $crossings $name]
-foreach file {run.sp cells.spice} {
+set command [expr {![file exists [file join $source run.sp]]}]
+if {$command} {
+    set decks [glob -nocomplain -directory $source *.sp]
+    if {[llength $decks] != 1} { puts stderr "crossing: no run.sp and not one command deck in $source"; exit 1 }
+    set deck [file tail [lindex $decks 0]]
+    set header header.spice
+    set spice [file normalize $source]
+} else {
+    set deck run.sp
+    set header run.sp
+    # find the start-up file that signoff wrote for this run
+    set spice [file normalize [file join $source .. .. .. spice]]
+}
+foreach file [lsort -unique [list $deck $header cells.spice]] {
     if {![file exists [file join $source $file]]} { puts stderr "crossing: no $file in $source"; exit 1 }
 }
-
-# find the start-up file that signoff wrote for this run
-set spice [file normalize [file join $source .. .. .. spice]]
 if {![file exists [file join $spice .spiceinit]]} { puts stderr "crossing: no .spiceinit in $spice"; exit 1 }
 
 # copy the run
@@ -34,13 +45,23 @@ file delete -force $target
 file mkdir $target
 file copy [file join $source cells.spice] $target
 
+# point a command deck at the copied files
+if {$command} {
+    set input [open [file join $source $deck]]
+    set text [string map [list [file normalize $source]/ $target/] [read $input]]
+    close $input
+    set output [open [file join $target $deck] w]
+    puts -nonewline $output $text
+    close $output
+}
+
 # rewrite the header for the crossing
 set process [dict get $crossing process]
 set passives [dict get $crossing passives]
 set sections [dict create MOSlv mos_$process MOShv mos_$process RES res_$passives CAP cap_$passives \
     HBT hbt_$passives DIO dio_$process]
-set input [open [file join $source run.sp]]
-set output [open [file join $target run.sp] w]
+set input [open [file join $source $header]]
+set output [open [file join $target $header] w]
 set first 1
 while {[gets $input line] >= 0} {
     if {$first} {
@@ -63,7 +84,7 @@ close $output
 puts "crossing: running $bench ([file tail $source]) at $name in $target"
 set env(SPICE_USERINIT_DIR) $spice
 set env(PDK) ihp-sg13g2
-set status [catch {exec -ignorestderr sh -c "cd '$target' && ngspice -b run.sp > run.log 2>&1"} message]
+set status [catch {exec -ignorestderr sh -c "cd '$target' && ngspice -b $deck > run.log 2>&1"} message]
 set log [read [set channel [open [file join $target run.log]]]]
 close $channel
 

@@ -14,13 +14,4 @@ xdac S0 S1 S2 S3 S4 S5 S6 P1 P1B P2D DP0 DP1 DP2 DP3 DP4 DP5 DP6 DN0 DN1 DN2 DN3
 * OTA: Ci1 from each input goes to the opposite output, so V1P is OUTN
 xota VGP VGN V1N V1P VBP VCMO C1 C1B C2 C2B PD VDD VSS sakmod_ota1
 
-* estimated wire loads
-cw_tpp TPP VSS 12f
-cw_tpn TPN VSS 12f
-cw_vgp VGP VSS 5f
-cw_vgn VGN VSS 5f
-cw_bsp BSP VSS 8f
-cw_bsn BSN VSS 8f
-cw_v1p V1P VSS 10f
-cw_v1n V1N VSS 10f
 .ends sakmod_int1

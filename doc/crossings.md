@@ -19,7 +19,12 @@ signoff sim signoff/sakmod.toml BENCH --corner tt [--at fast=F] [--samples 0]
 tclsh scripts/crossing.tcl build/signoff/sakmod.sim.BENCH/spec/BENCH/RUN CROSSING
 ```
 
-Every figure below comes from the schematics, run on 2026-12-23. The stability runs were made on
+Every figure below comes from the schematics, run on 2026-12-23, except the rows marked extracted.
+Those come from the flat extraction of the drawn first integrator, run on 2026-12-24 on the layout
+that landed after commit 2d0c739, from
+`signoff sim signoff/sakmod_int1.toml stability --corner tt --at fast=0,1` and scripts/crossing.tcl on
+each run folder (a command bench's folder holds header.spice and its own deck, which the script
+rewrites the same way). The stability runs were made on
 commit 62068a5, before the DAC got its static gates (which moved the int1 margins by less than
 0.1 deg at tt and slow, see the note on the DAC series stacks). The other runs were made on commit
 a02c2f0, whose circuit is that of d6e6c82: the lean comparator, the DAC with static gates and the
@@ -38,6 +43,8 @@ scripts/loop_post.tcl prints from each run's record.
 | bias generator | startup, 4 MHz | all four | ibias_ratio 1.000 at each, settling 0.40 to 0.56 us | met |
 | INT1 and INT2 | stability, 1 MHz | all four | lowest int1_pm_dm 75.8 deg (fast_hot_low), int1_pm_cm 90.6, int2_pm_dm 80.2, int2_pm_cm 86.6 | met (55 deg) |
 | INT1 and INT2 | stability, 4 MHz | all four | lowest int1_pm_dm 75.2 deg (fast_hot_low), int1_pm_cm 87.8 (ss_bcs), int2_pm_dm 77.3, int2_pm_cm 81.4 (ss_bcs) | met (55 deg) |
+| INT1 as drawn, extracted | stability of signoff/sakmod_int1.toml, 1 MHz | slow_cold_low, fast_hot_low, ss_bcs, ff_wcs | int1_pm_dm 83.3, 74.0, 81.2, 75.1 deg; int1_pm_cm 92.6, 92.5, 92.3, 92.1 deg | met (55 deg) |
+| INT1 as drawn, extracted | stability of signoff/sakmod_int1.toml, 4 MHz | slow_cold_low, fast_hot_low, ss_bcs, ff_wcs | int1_pm_dm 80.6, 72.1, 77.2, 72.8 deg; int1_pm_cm 88.6, 91.2, 87.8, 91.1 deg | met (55 deg) |
 | comparator | comparator, no mismatch | slow_cold_low, fast_hot_low, ss_bcs, ff_wcs | offset_mv -0.63, -0.63, -1.17, -1.09 | met (40 mV with mismatch, judged at tt and slow) |
 | quantizer | thresholds | slow_cold_low | largest threshold error 20.1 mV, gain 1.006 | works |
 | quantizer | thresholds | fast_hot_low | 19.5 mV, gain 1.023 | works |
