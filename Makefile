@@ -33,12 +33,16 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 	  -o $(CURDIR)/$(BUILD)/xschem -N $*.spice $<
 	@grep -q 'IS MISSING' $@ && { echo "missing symbol in $<"; rm -f $@; exit 1; } || true
 
-# draw the first integrator (Magic writes its cell files into the current folder)
+# draw the first integrator
+# Magic exits 0 even when the script stops on an error, so the GDS files are removed first and
+# checked after.
 layout: $(LAYOUTS)
 
 $(LAYOUTS) &: layout/sakmod_int1.tcl spice/sakmod_int1.spice $(addprefix $(BUILD)/xschem/,$(addsuffix .spice,$(filter-out sakmod_int1,$(DRAWN_CELLS))))
 	@mkdir -p $(BUILD)/layout
+	rm -f $(LAYOUTS)
 	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/sakmod_int1.tcl </dev/null
+	@for gds in $(LAYOUTS); do test -s $$gds || { echo "layout: $$gds was not written"; exit 1; }; done
 
 include rtl/logic.mk
 

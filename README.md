@@ -134,15 +134,18 @@ their sinc2-weighted mean.
 
 ## Using the project
 
-You need the machine's EDA tools on PATH (ngspice 45 with libngspice, xschem, Verilator, Icarus
-Verilog, Yosys) and the ihp-sg13g2 PDK under `$PDK_ROOT` (default /opt/pdk). You also need `signoff`,
+You need the machine's EDA tools on PATH (ngspice 45 with libngspice, xschem, Magic, KLayout,
+Verilator, Icarus Verilog, Yosys) and the ihp-sg13g2 PDK under `$PDK_ROOT` (default /opt/pdk). You also need `signoff`,
 the project's sign-off command, on PATH. Only a run whose last line is SIGNOFF PASS is signed off;
 SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
 | command | what it does |
 |---|---|
-| `make` | builds the netlists and the logic, then runs the whole loop at the typical corner in both modes and prints the decoded levels (about an hour) |
-| `make check` | builds everything from source, runs the tests (ending with 'N passed, N failed'), prints signoff/pending and runs `signoff run signoff/sakmod.toml` whole |
+| `make` | builds the netlists, the layout and the logic, then runs the whole loop at the typical corner in both modes and prints the decoded levels (about an hour) |
+| `make check` | builds everything from source, runs the tests (ending with 'N passed, N failed'), prints signoff/pending and runs `signoff run` whole on signoff/sakmod_int1.toml and then on signoff/sakmod.toml |
+
+`make layout` alone draws the first integrator into build/layout/ (seconds), and
+`make doc/sakmod_int1_layout.png` renders its picture with the klayout module of `$PYTHON_EXE`.
 
 While you work on one block, run its bench at one corner, for example
 `signoff sim signoff/sakmod.toml stability --corner tt --at fast=1`.
@@ -154,11 +157,12 @@ CI (`.ci/run`) installs the Debian packages it uses and runs `make check` with a
 |---|---|
 | xschem/ | leaf cells, one schematic each, with the reason for each size beside the device |
 | spice/ | assemblies sakmod_int1, sakmod_int2, sakmod_quantizer and the top level sakmod |
+| layout/ | sakmod_int1.tcl, the Magic script that draws the first integrator's four leaf cells and joins them (doc/layout.md) |
 | rtl/ | sakmod_logic.sv (DWA pointer, selection, wake sequencer, DOUT) and its builds (logic.mk) |
-| benches/ | ngspice decks, the step windows that the loop and wake decks include (step_windows.inc) and the DWA testbench (dwa.tcl) |
-| scripts/ | loop decoder (loop_decode.tcl), the loop bench's measurement (loop_post.tcl) and a bench run at a crossing (crossing.tcl) |
+| benches/ | ngspice decks, the stability bench's command (stability.tcl), the step windows that the loop and wake decks include (step_windows.inc) and the DWA testbench (dwa.tcl) |
+| scripts/ | loop decoder (loop_decode.tcl), the loop bench's measurement (loop_post.tcl), a bench run at a crossing (crossing.tcl) and the layout picture (layout_png.py) |
 | tests/ | tcltest tests of the decoder (cases/ holds their inputs) and the planted faults (faults/) |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
+| signoff/ | sign-off configurations (sakmod.toml for the whole circuit, sakmod_int1.toml for the drawn first integrator), the locked limits and the pending list |
 | doc/ | block guides, the review table (design_review.rst), the runs at the crossings of the ranges (crossings.md) and notes on design failures (notes/) |
 
 ## Run times
