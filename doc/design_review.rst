@@ -124,8 +124,8 @@ Severity is *blocks* (a row cannot be met without the fix) or *risk* (a row can 
        phase-margin rows on the extracted netlist at every corner and both modes.
      - signoff/sakmod_int1.toml (kind analog): DRC and LVS of the four leaves and the joined
        sakmod_int1, and the ``stability`` bench on its flat extraction at every corner in both modes:
-       int1_pm_dm 70.1 deg and int1_pm_cm 88.6 deg at worst (doc/layout.md). The whole-circuit
-       benches of signoff/sakmod.toml simulate the same extraction.
+       int1_pm_dm 70.1 deg and int1_pm_cm 88.6 deg at worst in the CI run of commit 97769ed
+       (doc/layout.md). The whole-circuit benches of signoff/sakmod.toml simulate the same extraction.
    * - R14
      - Whole-circuit transients stop with "timestep too small" at a fixed instant of each deck, most often
        20 to 33 ns after a CLK fall where P2D rises and LAT falls; options only move the stop. PSP103
@@ -148,7 +148,8 @@ Severity is *blocks* (a row cannot be met without the fix) or *risk* (a row can 
        90 devices; only measured nodes saved. xtrtol 7 halves the time within the step windows but
        stopped three of six runs, so the benches keep trtol 1.
      - README run-time table from the CI run. Over the 20 minute budget; listed in signoff/pending
-       (loop-runtime) with doc/notes/loop-runtime.md.
+       (loop-runtime) with doc/notes/loop-runtime.md. With the extracted first integrator a loop run
+       took 5555 to 5670 s in the CI run of commit 97769ed.
    * - R16
      - A power-down release while CLK is high makes a runt phi1 and LCLK edge that the wake sequencer
        counts, so the reset lasts 5.91 us at 4 MHz.

@@ -21,51 +21,48 @@ that sets the full scale. A pin selects a 1 MHz clock at low bias or a 4 MHz clo
 
 ## Results
 
-The figures below come from one `signoff run signoff/sakmod.toml` in a clean clone of commit 29d8107
-(the CI run of 2026-12-24, `.ci/run`), on the schematics with estimated wire loads; nothing here is
-extracted or from a model yet. Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives)
-and fast (ff, 1.32 V, 85 C, bcs passives); modes are 1 MHz (FAST low) and 4 MHz (FAST high).
+The figures below come from `.ci/run` in a clean clone of commit 97769ed (2026-12-24). The first
+integrator is drawn (doc/layout.md), and every whole-circuit bench (loop, wake, power, power-down,
+stability) simulates the flat extraction of sakmod_int1 (C only) with the other blocks as
+schematics; those figures are marked extracted. Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V,
+-40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives); modes are 1 MHz (FAST low) and
+4 MHz (FAST high). signoff/sakmod_int1.toml ended SIGNOFF PASS and signoff/sakmod.toml SIGNOFF OPEN.
 
-| row | limit | result | where | status |
-|---|---|---|---|---|
-| function_typical, mean code at tt | 0.5 % FS | 0.0137 % FS in both modes | tt, both modes | met |
-| mean_code, every corner | 0.5 % FS | 0.0261 % FS (fast, 1 MHz); from 0.0082 % (slow, 4 MHz) | all, both modes | met |
-| wake_time | 10 us | 8.259 us (slow, 1 MHz); 6.568 to 6.571 us at 4 MHz | all, both modes | met |
-| bias_startup, ramp over release | 0.98 to 1.02 | 1.000 | all, both modes | met |
-| int1_pm_dm | 55 deg | 72.5 deg (fast, 4 MHz) | all, both modes, lower of phi1 and phi2 | met |
-| int1_pm_cm | 55 deg | 88.7 deg (slow, 4 MHz) | all, both modes | met |
-| int2_pm_dm | 55 deg | 75.9 deg (fast, 4 MHz) | all, both modes | met |
-| int2_pm_cm | 55 deg | 82.0 deg (slow, 4 MHz) | all, both modes | met |
-| comparator_offset, 3 sigma about the mean | 40 mV | -15.1 mV (from -15.1 to 14.4 mV) | tt, 30 mismatch samples | met |
-| power_4mhz | 220 uW | 132.3 uW, logic as standard cells | tt | met |
-| power_1mhz | 80 uW | 37.6 uW, logic as standard cells | tt | met |
-| powerdown_current | 2 uA | 1.17 uA at fast, 0.032 uA at tt, 0.0039 uA at slow; from latch nodes at VDD/2 1.15, 0.031 and 0.0027 uA | all | met |
-| dwa_equation, mismatches | 0 | 0 | logic bench | met |
-| dwa_shaping, usage integral | 1.0 element | 0.857 | logic bench | met |
-| logic_reset, unknown outputs | 0 | 0 | Icarus reset test | met |
-| sndr_1mhz, sndr_4mhz, model_agreement | | the real-number model is not built yet | | open |
-| flow_violations, slack_slow, slack_fast | | the logic's flow is not set up yet | | open |
+| row | limit | result | where | netlist | status |
+|---|---|---|---|---|---|
+| function_typical, mean code at tt | 0.5 % FS | 0.3352 % FS (1 MHz), 0.3420 % FS (4 MHz) | tt, both modes | extracted INT1 | met |
+| mean_code, every corner | 0.5 % FS | 0.3695 % FS (fast, both modes); from 0.3008 % (slow, 4 MHz) | all, both modes | extracted INT1 | met, margin lost (signoff/pending) |
+| wake_time | 10 us | 8.259 us (slow, 1 MHz); 6.568 to 6.572 us at 4 MHz | all, both modes | extracted INT1 | met |
+| bias_startup, ramp over release | 0.98 to 1.02 | 1.000 | all, both modes | schematic | met |
+| int1_pm_dm | 55 deg | 70.1 deg (fast, 4 MHz) | all, both modes, lower of phi1 and phi2 | extracted | met |
+| int1_pm_cm | 55 deg | 88.6 deg (slow, 4 MHz) | all, both modes | extracted | met |
+| int2_pm_dm | 55 deg | 75.9 deg (fast, 4 MHz) | all, both modes | schematic INT2, extracted INT1 | met |
+| int2_pm_cm | 55 deg | 81.9 deg (slow, 4 MHz) | all, both modes | schematic INT2, extracted INT1 | met |
+| comparator_offset, 3 sigma about the mean | 40 mV | -15.1 mV (from -15.1 to 14.4 mV) | tt, 30 mismatch samples | schematic | met |
+| power_4mhz | 220 uW | 135.3 uW, logic as standard cells | tt | extracted INT1 | met |
+| power_1mhz | 80 uW | 38.1 uW, logic as standard cells | tt | extracted INT1 | met |
+| powerdown_current | 2 uA | 1.17 uA at fast, 0.032 uA at tt, 0.0039 uA at slow | all | extracted INT1 | met |
+| dwa_equation, dwa_shaping, logic_reset | 0, 1.0 element, 0 | 0 mismatches, usage integral 0.857, 0 unknown outputs | logic bench | logic | met |
+| sndr_1mhz, sndr_4mhz, model_agreement | | the real-number model is not built yet | | | open |
+| flow_violations, slack_slow, slack_fast | | the logic's flow is not set up yet | | | open |
 
-The CI run of commit c55bc9a, which adds a 0.5 ns breakpoint train through the integrator release
-to the loop bench, gave the same row figures; of the loop's review figures only the INT1 residual at
-slow, 4 MHz moved (0.198 % FS). Every loop and wake run reaches its end. The loop and wake benches put a breakpoint every 2.5 ns
-around each CLK edge, so no step onto an internal edge exceeds 1 ns, and run at trtol 1
-(doc/notes/loop-stop.md). The loop bench also prints the review figures of the same run:
+The loop bench also prints the review figures of the same run (extracted INT1):
 
 | run | worst level error | v1 peak per side | DOUT differs from therm | INT1 fit b, a, largest residual |
 |---|---|---|---|---|
-| tt, 1 MHz | 0.0137 % | 383.5 and 458.1 mV | 0 cycles | 0.9819, -0.0112, 0.022 % FS |
-| tt, 4 MHz | 0.0137 % | 356.7 and 423.9 mV | 0 cycles | 0.9829, -0.0106, 0.024 % FS |
-| slow, 1 MHz | 0.0137 % | 346.3 and 439.2 mV | 0 cycles | 0.9773, -0.0144, 0.022 % FS |
-| slow, 4 MHz | 0.0082 % | 360.3 and 408.3 mV | 0 cycles | 0.9777, -0.0116, 0.201 % FS |
-| fast, 1 MHz | 0.0261 % | 358.9 and 358.2 mV | 0 cycles | 0.9844, -0.0093, 0.023 % FS |
-| fast, 4 MHz | 0.0192 % | 348.3 and 334.7 mV | 0 cycles | 0.9822, -0.0108, 0.130 % FS |
+| tt, 1 MHz | 0.3352 % | 296.6 and 298.8 mV | 0 cycles | 0.9669, -0.0166, 0.356 % FS |
+| tt, 4 MHz | 0.3420 % | 285.3 and 272.3 mV | 0 cycles | 0.9717, -0.0131, 0.351 % FS |
+| slow, 1 MHz | 0.3077 % | 290.0 and 309.0 mV | 0 cycles | 0.9555, -0.0242, 0.328 % FS |
+| slow, 4 MHz | 0.3008 % | 282.9 and 309.5 mV | 0 cycles | 0.9608, -0.0164, 0.446 % FS |
+| fast, 1 MHz | 0.3695 % | 287.6 and 290.6 mV | 0 cycles | 0.9709, -0.0129, 0.389 % FS |
+| fast, 4 MHz | 0.3695 % | 274.5 and 286.5 mV | 0 cycles | 0.9715, -0.0126, 0.394 % FS |
 
-The v1 peaks exceed the 200 mV that the plan review set for OTA1's excursion (R2 in
-doc/design_review.rst), and stand in signoff/pending. The INT1 fit takes each settled clock's step
-of v1 against b (x - y) + a v1 + c; b and a are the integrator's gain and leak. The wake runs give a
-reset of 6.44 us at 4 MHz and 7.76 us at 1 MHz after a release during CLK high, with the summer top
-plates within 2.1 mV of the ladder centre tap when it ends.
+On the schematics (CI run of commit 29d8107) the worst level error was 0.0082 to 0.0261 % FS. The
+extracted array couples the sampling bottom plates to the top plates more than the DAC bottom
+plates, which makes a gain error of about 0.6 % (doc/notes/int1-coupling-gain.md, listed in
+signoff/pending). The v1 peaks still exceed the 200 mV that the plan review set for OTA1's
+excursion (R2 in doc/design_review.rst). The INT1 fit takes each settled clock's step of v1 against
+b (x - y) + a v1 + c; b and a are the integrator's gain and leak.
 
 Figures of the blocks on their own benches, from `signoff sim` runs on the schematics:
 
@@ -167,8 +164,10 @@ CI (`.ci/run`) installs the Debian packages it uses and runs `make check` with a
 
 ## Run times
 
-Wall time of one single-threaded run in the CI run of commit 29d8107, with 8 cores shared by up to
-eight runs, so a run on an idle core is shorter.
+Wall time of one single-threaded run in the CI run of commit 29d8107 (schematics), with 8 cores
+shared by up to eight runs, so a run on an idle core is shorter. In the CI run of commit 97769ed,
+with the extracted first integrator and the 0.5 ns breakpoints through P2D and LAT, each loop run
+took 5555 to 5670 s and the whole `.ci/run` 97 minutes.
 
 | bench | tt, 1 MHz | tt, 4 MHz | slow, 1 MHz | slow, 4 MHz |
 |---|---|---|---|---|

@@ -61,7 +61,7 @@ capacitance-only extraction, and both int1 phase-margin rows on the flat extract
 at every corner in both modes. The whole-circuit benches of signoff/sakmod.toml simulate the same
 flat extraction in place of spice/sakmod_int1.spice.
 
-Figures of the run of `signoff run signoff/sakmod_int1.toml` before the landing commit (extracted):
+Figures of `signoff run signoff/sakmod_int1.toml` in the CI run of commit 97769ed (extracted):
 
 | item | figure |
 |---|---|
