@@ -8,6 +8,7 @@
 set root [pwd]
 set dir $env(SIGNOFF_DIR)
 set leaves {xota sakmod_ota1 xarray sakmod_int1_array xsw sakmod_int1_switches xdac sakmod_dac}
+set leaf_cells [dict values $leaves]
 set cells {sakmod_bias sakmod_ota1 sakmod_int1_array sakmod_int1_switches sakmod_dac
     sakmod_ota2 sakmod_int2_network sakmod_summer}
 
@@ -85,7 +86,7 @@ set tested [read_subckts $env(SIGNOFF_NETLIST)]
 set flat [dict exists $tested sakmod_int1]
 set includes [list $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)]
 foreach cell $cells {
-    if {![dict exists $tested $cell] && !($flat && $cell in {sakmod_ota1 sakmod_int1_array sakmod_int1_switches sakmod_dac})} {
+    if {![dict exists $tested $cell] && !($flat && $cell in $leaf_cells)} {
         lappend includes $root/build/xschem/$cell.spice
     }
 }

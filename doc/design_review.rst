@@ -149,7 +149,7 @@ Severity is *blocks* (a row cannot be met without the fix) or *risk* (a row can 
        stopped three of six runs, so the benches keep trtol 1.
      - README run-time table from the CI run. Over the 20 minute budget; listed in signoff/pending
        (loop-runtime) with doc/notes/loop-runtime.md. With the extracted first integrator a loop run
-       took 5555 to 5670 s in the CI run of commit 97769ed.
+       took 5562 to 5678 s in the CI run of commit 97769ed.
    * - R16
      - A power-down release while CLK is high makes a runt phi1 and LCLK edge that the wake sequencer
        counts, so the reset lasts 5.91 us at 4 MHz.

@@ -164,23 +164,22 @@ CI (`.ci/run`) installs the Debian packages it uses and runs `make check` with a
 
 ## Run times
 
-Wall time of one single-threaded run in the CI run of commit 29d8107 (schematics), with 8 cores
-shared by up to eight runs, so a run on an idle core is shorter. In the CI run of commit 97769ed,
-with the extracted first integrator and the 0.5 ns breakpoints through P2D and LAT, each loop run
-took 5555 to 5670 s and the whole `.ci/run` 97 minutes.
+Wall time of one single-threaded run in the CI run of commit 97769ed (extracted first integrator,
+other blocks schematic), from the deck's writing to the last file of its run folder, with 8 cores
+shared by up to eight runs, so a run on an idle core is shorter.
 
-| bench | tt, 1 MHz | tt, 4 MHz | slow, 1 MHz | slow, 4 MHz |
-|---|---|---|---|---|
-| loop | 3710 s | 3655 s | 3509 s | 3500 s |
-| wake | 82 s | 352 s | 87 s | 363 s |
-| stability | 34 s | 45 s | 39 s | 75 s |
-| startup | 4 s | 5 s | 4 s | 5 s |
-| power (tt only) | 711 s | 997 s | | |
-| powerdown (no mode) | 78 s at tt | | 260 s | |
-| comparator (tt only) | about 9 s a sample, 30 samples | | | |
+| bench | tt, 1 MHz | tt, 4 MHz | slow, 1 MHz | slow, 4 MHz | fast, 1 MHz | fast, 4 MHz |
+|---|---|---|---|---|---|---|
+| loop | 5590 s | 5562 s | 5581 s | 5585 s | 5678 s | 5667 s |
+| wake | 137 s | 543 s | 139 s | 563 s | 162 s | 578 s |
+| stability | 50 s | 77 s | 57 s | 130 s | 56 s | 69 s |
+| startup | 4 s | 4 s | 5 s | 5 s | 3 s | 4 s |
+| power (tt only) | 1076 s | 1554 s | | | | |
+| powerdown (no mode) | 134 s at tt | | 340 s | | 139 s | |
+| comparator (tt only) | 9 to 15 s a sample, 30 samples | | | | | |
 
-In the CI run of commit c55bc9a, with two runs outside CI sharing the cores, the loop runs took
-4566 to 4949 s and the whole `.ci/run` about 86 minutes. In the run of commit 29d8107 the whole `.ci/run` took about 67 minutes, most of it the six loop runs, which ran side by side for
-58 to 62 minutes each. That misses the 20 minute budget of a loop run and the 60 minutes of the whole
-run; doc/notes/loop-runtime.md gives the cost and what was tried, and the miss is listed in
-signoff/pending. The loop bench's time-out in signoff/sakmod.toml is 120 minutes for that reason.
+The whole `.ci/run` took 97 minutes, most of it the six loop runs side by side. That misses the
+20 minute budget of a loop run and the 60 minutes of the whole run; doc/notes/loop-runtime.md gives
+the cost and what was tried, and the miss is listed in signoff/pending. On the schematics (CI run of
+commit 29d8107) a loop run took 3500 to 3710 s. The loop bench's time-out in signoff/sakmod.toml is
+150 minutes for that reason.

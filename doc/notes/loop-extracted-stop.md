@@ -18,3 +18,7 @@ the time points, so a step that the 2.5 ns breakpoints allowed there diverged on
 benches/step_windows.inc puts a breakpoint every 0.5 ns from 17.5 ns to 35 ns after each CLK fall,
 as the integrator release already had after the same kind of stop at ff_wcs. The loop bench's
 time-out rose from 120 to 150 minutes for the slower extracted runs.
+
+All six loop runs reached their ends with it in the CI run of commit 97769ed. The breakpoints only
+moved the step, and no minimal deck shows the cause yet, so the stop stays listed in
+signoff/pending (loop-extracted-stop).
