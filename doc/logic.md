@@ -72,3 +72,25 @@ reset. The script prints its figures only when every tool step has passed.
 The usage integral is the running sum of each element's use minus n/7. It stays within 6/7 of
 an element, so the element mismatch error is first-order shaped. The planted fault
 tests/faults/dwa_mod8.patch wraps the pointer modulo 8 and gives 64421 mismatches.
+
+## Stock flow
+
+`tclsh flow/flow.tcl` (the flow bench) runs the kit's stock OpenROAD flow on sakmod_logic
+(flow/config.mk) from synthesis to the final layout, in build/flow or the bench's run folder. It
+then checks the routing rules and antennas on the final layout, and times the routed netlist with
+its extracted parasitics at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners one at
+a time, with a 5% derate on cells and nets. The flow's `make lvs` fails as installed and is not used.
+
+The constraints (flow/sakmod_logic.sdc) time the registers on LCLK at 4 MHz. The comparators settle 2
+to 6 ns after the LCLK fall, and the DAC takes the selection about 20 ns into phase 2, so the path
+from therm to the select lines is held to 10 ns from that fall. FAST is a mode pin and is not timed.
+The platform's routing tracks miss the cells' grid, so flow/tracks.tcl puts Metal1 to Metal5 on it.
+
+| figure | result (`signoff sim signoff/sakmod.toml flow`) | limit |
+|---|---|---|
+| violations (routing rules and antennas) | 0 | 0 |
+| slack_slow_ns, worst setup or hold | 0.364 ns | 0 or more |
+| slack_fast_ns, worst setup or hold | 0.124 ns | 0 or more |
+
+At the slow corner the therm-to-select path has 0.544 ns of slack against its 10 ns. The run takes
+about 2 minutes.
