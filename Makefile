@@ -15,12 +15,12 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN_CELLS := sakmod_ota1 sakmod_int1_array sakmod_int1_switches sakmod_dac sakmod_int1
 LAYOUTS := $(addprefix $(BUILD)/layout/,$(addsuffix .gds,$(DRAWN_CELLS)))
 
-.PHONY: all loop netlists layout logic check tests signoff clean
+.PHONY: all loop netlists layout logic model plots check tests signoff clean
 
 # main job: the whole loop at typical, both modes
 all: loop
 
-loop: netlists layout logic
+loop: netlists layout logic model
 	signoff sim signoff/sakmod.toml loop --corner tt --at fast=0,1
 
 netlists: $(NETLISTS)
@@ -46,7 +46,26 @@ $(LAYOUTS) &: layout/sakmod_int1.tcl spice/sakmod_int1.spice $(addprefix $(BUILD
 
 include rtl/logic.mk
 
-check: netlists layout logic tests signoff
+# real-number model with the logic itself, in Verilator
+MODEL := $(BUILD)/model/sakmod_model
+
+model: $(MODEL)
+
+$(MODEL): model/sakmod_model.sv rtl/sakmod_logic.sv
+	@mkdir -p $(BUILD)/model
+	verilator --binary --timing -Wno-fatal -Wno-lint --build-jobs 2 --top-module sakmod_model \
+	  -Mdir $(BUILD)/model/obj -o $(CURDIR)/$@ $^ >$(BUILD)/model/verilator.log
+
+# datasheet plots from a model run and a 1 MHz wake run at tt (needs gnuplot)
+SIM_RUNS := build/signoff/sakmod.sim
+
+plots: netlists layout logic model
+	signoff sim signoff/sakmod.toml model --corner tt --samples 0
+	signoff sim signoff/sakmod.toml wake --corner tt --at fast=0
+	tclsh scripts/plots.tcl $(SIM_RUNS).model/spec/model/tt $(SIM_RUNS).wake/spec/wake/tt_fast_0.0 doc \
+	  "signoff sim at tt"
+
+check: netlists layout logic model tests signoff
 
 tests:
 	tclsh tests/all.tcl

@@ -13,7 +13,9 @@
 
 * Gear for the settling transient before the held phase, kept from the first landing: a tt 4 MHz copy
 * at trapezoidal gave the same margins within 0.2 deg, and other corners were not rerun without it.
-.option method=gear
+* 1 Tohm from every node to ground: without it the first operating point failed in 3 of 10 mismatch
+* samples at slow (the model bench runs this bench under mismatch).
+.option method=gear rshunt=1e12
 
 * supply
 vdd vdd 0 {vdd}
@@ -104,79 +106,79 @@ cw_sn sn vss 35f
 * They are 1 Tohm in the transient and 10 Mohm in the held phase for .op and .ac. Off-switch
 * leakage (up to 1 nA at fast, 85 C) would pull a node on a 1 Tohm tie volts away, while 10 Mohm
 * stays over 1000 times the node impedance at the loop's unity-gain frequency.
-rt0 xint1.vgp t0 1T
+rt0 xint1.vgp t0 1T noisy=0
 vt0 t0 0 0.3
-rt1 xint1.vgn t1 1T
+rt1 xint1.vgn t1 1T noisy=0
 vt1 t1 0 0.3
-rt2 xint1.bsp t2 1T
+rt2 xint1.bsp t2 1T noisy=0
 vt2 t2 0 {cm}
-rt3 xint1.bsn t3 1T
+rt3 xint1.bsn t3 1T noisy=0
 vt3 t3 0 {cm}
-rt4 xint1.dp0 t4 1T
+rt4 xint1.dp0 t4 1T noisy=0
 vt4 t4 0 {cm}
-rt5 xint1.dp1 t5 1T
+rt5 xint1.dp1 t5 1T noisy=0
 vt5 t5 0 {cm}
-rt6 xint1.dp2 t6 1T
+rt6 xint1.dp2 t6 1T noisy=0
 vt6 t6 0 {cm}
-rt7 xint1.dp3 t7 1T
+rt7 xint1.dp3 t7 1T noisy=0
 vt7 t7 0 {cm}
-rt8 xint1.dp4 t8 1T
+rt8 xint1.dp4 t8 1T noisy=0
 vt8 t8 0 {cm}
-rt9 xint1.dp5 t9 1T
+rt9 xint1.dp5 t9 1T noisy=0
 vt9 t9 0 {cm}
-rt10 xint1.dp6 t10 1T
+rt10 xint1.dp6 t10 1T noisy=0
 vt10 t10 0 {cm}
-rt11 xint1.dn0 t11 1T
+rt11 xint1.dn0 t11 1T noisy=0
 vt11 t11 0 {cm}
-rt12 xint1.dn1 t12 1T
+rt12 xint1.dn1 t12 1T noisy=0
 vt12 t12 0 {cm}
-rt13 xint1.dn2 t13 1T
+rt13 xint1.dn2 t13 1T noisy=0
 vt13 t13 0 {cm}
-rt14 xint1.dn3 t14 1T
+rt14 xint1.dn3 t14 1T noisy=0
 vt14 t14 0 {cm}
-rt15 xint1.dn4 t15 1T
+rt15 xint1.dn4 t15 1T noisy=0
 vt15 t15 0 {cm}
-rt16 xint1.dn5 t16 1T
+rt16 xint1.dn5 t16 1T noisy=0
 vt16 t16 0 {cm}
-rt17 xint1.dn6 t17 1T
+rt17 xint1.dn6 t17 1T noisy=0
 vt17 t17 0 {cm}
-rt18 xint1.xota.cmg t18 1T
+rt18 xint1.xota.cmg t18 1T noisy=0
 vt18 t18 t18r 0
 bt18 t18r 0 v = v(vbp) + (v(v1p) + v(v1n)) / 2 - v(vcmo)
-rt19 xint2.vgp t19 1T
+rt19 xint2.vgp t19 1T noisy=0
 vt19 t19 0 0.3
-rt20 xint2.vgn t20 1T
+rt20 xint2.vgn t20 1T noisy=0
 vt20 t20 0 0.3
-rt21 xint2.xnet.bsp t21 1T
+rt21 xint2.xnet.bsp t21 1T noisy=0
 vt21 t21 0 0.45
-rt22 xint2.xnet.bsn t22 1T
+rt22 xint2.xnet.bsn t22 1T noisy=0
 vt22 t22 0 0.45
-rt23 xint2.xota.cmg t23 1T
+rt23 xint2.xota.cmg t23 1T noisy=0
 vt23 t23 t23r 0
 bt23 t23r 0 v = v(vbp) + (v(v2p) + v(v2n)) / 2 - v(vcmo)
-rt24 xsum.bxp t24 1T
+rt24 xsum.bxp t24 1T noisy=0
 vt24 t24 0 {cm}
-rt25 xsum.bxn t25 1T
+rt25 xsum.bxn t25 1T noisy=0
 vt25 t25 0 {cm}
-rt26 xsum.bv1p t26 1T
+rt26 xsum.bv1p t26 1T noisy=0
 vt26 t26 0 0.45
-rt27 xsum.bv1n t27 1T
+rt27 xsum.bv1n t27 1T noisy=0
 vt27 t27 0 0.45
-rt28 xsum.bv2p t28 1T
+rt28 xsum.bv2p t28 1T noisy=0
 vt28 t28 0 0.45
-rt29 xsum.bv2n t29 1T
+rt29 xsum.bv2n t29 1T noisy=0
 vt29 t29 0 0.45
-rt30 sp t30 1T
+rt30 sp t30 1T noisy=0
 vt30 t30 0 {cm}
-rt31 sn t31 1T
+rt31 sn t31 1T noisy=0
 vt31 t31 0 {cm}
-rt32 xint1.tpp t32 1T
+rt32 xint1.tpp t32 1T noisy=0
 vt32 t32 0 0.3
-rt33 xint1.tpn t33 1T
+rt33 xint1.tpn t33 1T noisy=0
 vt33 t33 0 0.3
-rt34 xint2.xnet.tsp t34 1T
+rt34 xint2.xnet.tsp t34 1T noisy=0
 vt34 t34 0 0.3
-rt35 xint2.xnet.tsn t35 1T
+rt35 xint2.xnet.tsn t35 1T noisy=0
 vt35 t35 0 0.3
 
 * INT1 differential probe
@@ -198,6 +200,19 @@ vd1n5 xint1.vgn xint1.xarray.xcin5.1 dc 0 ac 0
 vd1n6 xint1.vgn xint1.xarray.xcin6.1 dc 0 ac 0
 id1p 0 xint1.vgp dc 0 ac 0
 id1n 0 xint1.vgn dc 0 ac 0
+
+* model figures: holds on INT1's VG for the noise run, test sources across the sampling plates
+* The 1 GH holds take over the VG ties with the same DC value and open above a few hertz, so the
+* held phase integrates down to 1 kHz in the noise run. A test source drives its plates through
+* 50 ohm only while used.
+rh0 xint1.vgp h0 1T noisy=0
+lh0 h0 t0 1G
+rh1 xint1.vgn h1 1T noisy=0
+lh1 h1 t1 1G
+vx1 xint1.bsp x1 dc 0 ac 0 pulse(0 0 0 1n 1n 1 2)
+rx1 x1 xint1.bsn 1e15 noisy=0
+vx2 xint2.xnet.bsp x2 dc 0 ac 0 pulse(0 0 0 1n 1n 1 2)
+rx2 x2 xint2.xnet.bsn 1e15 noisy=0
 
 * INT2 differential probe
 vd2p xint2.vgp xint2.xnet.xcip.1 dc 0 ac 0
@@ -270,6 +285,10 @@ let cm1[2] = (v1p[$&end2] + v1n[$&end2]) / 2
 let cm2[1] = (v2p[$&end1] + v2n[$&end1]) / 2
 let cm2[2] = (v2p[$&end2] + v2n[$&end2]) / 2
 let margins = vector(8) * 0 - 1000
+let a0s = vector(8) * 0 - 1000
+let gains = vector(8) * 0 - 1000
+let unity = vector(8) * 0 - 1000
+let slews = vector(2) * 0 - 1000
 
 * mark the phase in which each tie holds a capacitor-only node (3 for both, 0 for neither)
 * In the other phase the node is driven, and a stiff tie there would only load the OTA.
@@ -391,6 +410,16 @@ foreach phase 2 1
   setplot $settled
   let slot = 0 + 4 * ($phase - 1)
   let margins[$&slot] = {$current}.int1_pm_dm_phi{$phase}_deg
+  let a0s[$&slot] = {$voltage}.int1_ota_gain_phi{$phase}_db
+  let unity[$&slot] = {$current}.int1_unity_dm_phi{$phase}_hz
+  let fm = unity[$&slot] / 100
+  set fm = "$&fm"
+  setplot $current
+  meas ac int1_loop_mid_phi{$phase}_db find loop_db at=$fm
+  setplot $voltage
+  meas ac int1_gain_mid_phi{$phase}_db find gain at=$fm
+  setplot $settled
+  let gains[$&slot] = {$current}.int1_loop_mid_phi{$phase}_db - {$voltage}.int1_gain_mid_phi{$phase}_db
   setplot $current
 
   * INT1 common-mode loop, voltage injection and then current injection
@@ -454,6 +483,16 @@ foreach phase 2 1
   setplot $settled
   let slot = 2 + 4 * ($phase - 1)
   let margins[$&slot] = {$current}.int2_pm_dm_phi{$phase}_deg
+  let a0s[$&slot] = {$voltage}.int2_ota_gain_phi{$phase}_db
+  let unity[$&slot] = {$current}.int2_unity_dm_phi{$phase}_hz
+  let fm = unity[$&slot] / 100
+  set fm = "$&fm"
+  setplot $current
+  meas ac int2_loop_mid_phi{$phase}_db find loop_db at=$fm
+  setplot $voltage
+  meas ac int2_gain_mid_phi{$phase}_db find gain at=$fm
+  setplot $settled
+  let gains[$&slot] = {$current}.int2_loop_mid_phi{$phase}_db - {$voltage}.int2_gain_mid_phi{$phase}_db
   setplot $current
 
   * INT2 common-mode loop, voltage injection and then current injection
@@ -482,6 +521,46 @@ foreach phase 2 1
   let slot = 3 + 4 * ($phase - 1)
   let margins[$&slot] = {$current}.int2_pm_cm_phi{$phase}_deg
   setplot $settled
+
+  * model figures in the integrating phase 2: INT1 noise, then both integrators slewing
+  if $phase = 2
+    alter rt0 r=1T
+    alter rt1 r=1T
+    alter rh0 r=10Meg
+    alter rh1 r=10Meg
+    alter rx1 r=50
+    noise v(v1p, v1n) vx1 dec 20 1k 1g
+    setplot previous
+    wrdata int1_noise.txt onoise_spectrum inoise_spectrum
+    alter rt0 r=10Meg
+    alter rt1 r=10Meg
+    alter rh0 r=1T
+    alter rh1 r=1T
+
+    * a 1 V step across both sampling plates, slope after the edge
+    alter rx2 r=50
+    alter @vx1[pulse] = [ 0 1 5n 1n 1n 1 2 ]
+    alter @vx2[pulse] = [ 0 1 5n 1n 1n 1 2 ]
+    setplot $settled
+    let tstop = 5n + period / 4
+    tran 0.1n $&tstop 0 0.1n
+    let s1 = abs(deriv(v(v1p) - v(v1n)))
+    let s2 = abs(deriv(v(v2p) - v(v2n)))
+    meas tran slew1 max s1 from=8n
+    meas tran slew2 max s2 from=8n
+    set current = $curplot
+    alter rx1 r=1e15
+    alter rx2 r=1e15
+    alter @vx1[pulse] = [ 0 0 0 1n 1n 1 2 ]
+    alter @vx2[pulse] = [ 0 0 0 1n 1n 1 2 ]
+    setplot $settled
+    let slews[0] = {$current}.slew1
+    let slews[1] = {$current}.slew2
+
+    * back to the phase 2 operating point, the start of the phase 1 one
+    op
+    setplot $settled
+  end
 end
 
 * print the lower margin of the two phases, only when every run gave one
@@ -504,5 +583,27 @@ if $failed = 0
   let pair[1] = margins[7]
   let int2_pm_cm_deg = vecmin(pair)
   print int1_pm_dm_deg int1_pm_cm_deg int2_pm_dm_deg int2_pm_cm_deg
+
+  * model figures of phase 2: OTA gain at 1 kHz, feedback factor as loop gain over OTA gain at a
+  * hundredth of the loop's unity frequency, gain-bandwidth as unity frequency over that factor,
+  * slew rate
+  let found = vector(5)
+  let found[0] = slews[0]
+  let found[1] = slews[1]
+  let found[2] = gains[4] + 900
+  let found[3] = gains[6] + 900
+  let found[4] = a0s[4] + a0s[6] + 1000
+  if vecmin(found) > 0
+    let int1_a0_db = a0s[4]
+    let int1_beta = 10^(gains[4] / 20)
+    let int1_gbw_mhz = unity[4] / int1_beta / 1e6
+    let int1_slew_v_per_us = slews[0] / 1e6
+    let int2_a0_db = a0s[6]
+    let int2_beta = 10^(gains[6] / 20)
+    let int2_gbw_mhz = unity[6] / int2_beta / 1e6
+    let int2_slew_v_per_us = slews[1] / 1e6
+    print int1_a0_db int1_beta int1_gbw_mhz int1_slew_v_per_us
+    print int2_a0_db int2_beta int2_gbw_mhz int2_slew_v_per_us
+  end
 end
 .endc

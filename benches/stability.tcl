@@ -199,3 +199,60 @@ puts $output
 if {$status || ![regexp {int1_pm_cm_deg\s*=} $output]} {
     fail "ngspice gave no margins, see $dir/stability.log"
 }
+
+# Model figures of INT1's noise from the phase 2 .noise run (the model bench reads them)
+# The input-referred density is fitted as W^2 + F^2 (1 kHz / f) at 1 kHz and 1 MHz. The white
+# output noise is the output density less that flicker part, integrated from 1 kHz to 1 GHz.
+if {[regexp {int1_a0_db\s*=} $output]} {
+    if {[catch {open $dir/int1_noise.txt} channel]} {
+        fail "no INT1 noise spectrum in $dir"
+    }
+    set points {}
+    foreach line [split [read $channel] "\n"] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] == 0} continue
+        if {[llength $words] != 4 || ![string is double -strict [lindex $words 0]]} {
+            fail "int1_noise.txt: unparsed line '$line'"
+        }
+        lassign $words f out - in
+        lappend points [list $f $out $in]
+    }
+    close $channel
+    if {[llength $points] < 100} {
+        fail "int1_noise.txt holds [llength $points] points"
+    }
+    set low [lindex $points 0]
+    set high ""
+    foreach point $points {
+        if {[lindex $point 0] >= 0.999e6} {
+            set high $point
+            break
+        }
+    }
+    lassign $low f_low out_low in_low
+    lassign $high f_high out_high in_high
+    if {abs($f_low - 1e3) > 1 || $high eq ""} {
+        fail "int1_noise.txt does not span 1 kHz to 1 MHz"
+    }
+    set ratio [expr {$f_low / $f_high}]
+    set flicker2 [expr {max(0.0, ($in_low ** 2 - $in_high ** 2) / (1.0 - $ratio))}]
+    set white2 [expr {max(0.0, $in_low ** 2 - $flicker2)}]
+
+    # integrate the white output density
+    set total 0.0
+    set previous ""
+    foreach point $points {
+        lassign $point f out in
+        set gain [expr {$out / $in}]
+        set density [expr {max(0.0, $out ** 2 - $flicker2 * $f_low / $f * $gain ** 2)}]
+        if {$previous ne ""} {
+            lassign $previous f0 density0
+            set total [expr {$total + ($density + $density0) / 2 * ($f - $f0)}]
+        }
+        set previous [list $f $density]
+    }
+    puts [format "int1_noise_white_out_uv = %.4f" [expr {sqrt($total) * 1e6}]]
+    puts [format "int1_noise_gain = %.5f" [expr {$out_high / $in_high}]]
+    puts [format "int1_noise_white_in_nv = %.3f" [expr {sqrt($white2) * 1e9}]]
+    puts [format "int1_flicker_in_nv = %.3f" [expr {sqrt($flicker2) * 1e9}]]
+}

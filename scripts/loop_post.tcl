@@ -32,3 +32,42 @@ if {[catch {loop::int1_steps $result} fit]} {
 puts [format "int1_gain = %.4f" [dict get $fit gain]]
 puts [format "int1_leak = %.5f" [dict get $fit leak]]
 puts [format "int1_step_residual_pct = %.4f" [expr {100.0 * [dict get $fit residual]}]]
+
+# Model at the same three levels, with the capacitors of this run's own netlist
+# A deck's run folder holds its header inside run.sp, so the header is cut from there.
+source [file join [file dirname [info script]] .. benches model.tcl]
+set folder [file join $env(SIGNOFF_DIR) model]
+if {[catch {
+    file mkdir $folder
+    set channel [open [file join $env(SIGNOFF_DIR) run.sp]]
+    set header {}
+    foreach line [lrange [split [read $channel] "\n"] 1 end] {
+        if {[regexp -nocase {^\.include\s+cells\.spice} $line]} break
+        lappend header $line
+    }
+    close $channel
+    if {![regexp -line {^\.temp } [join $header "\n"]]} { error "no corner header at the top of run.sp" }
+    set channel [open [file join $folder header.spice] w]
+    puts $channel [join $header "\n"]
+    close $channel
+    set env(SIGNOFF_HEADER) [file join $folder header.spice]
+    set env(SIGNOFF_NETLIST) [file join $env(SIGNOFF_DIR) cells.spice]
+    set caps [model::capacitors $folder]
+    set inputs {}
+    foreach level [dict get $result levels] { lappend inputs [expr {[dict get $level input_pct] / 100.0}] }
+    set fast [expr {round($env(SIGNOFF_FAST))}]
+    set parameters [model::dc_parameters $caps $fast $env(SIGNOFF_VREF) $env(SIGNOFF_TEMP)]
+    model::levels $folder $parameters $inputs
+} decoded]} {
+    # The transistor figures above stand; model_agreement is left without a figure, so it fails.
+    puts stderr "loop_post: model: $decoded"
+    exit 0
+}
+set worst 0.0
+foreach level [dict get $result levels] value $decoded {
+    set difference [expr {abs($value - [dict get $level decoded_pct])}]
+    puts [format "model level: input %+.3f%% FS, decoded %+.3f%% FS, transistors %+.3f%% FS" \
+        [dict get $level input_pct] $value [dict get $level decoded_pct]]
+    set worst [expr {max($worst, $difference)}]
+}
+puts [format "model_diff_pct = %.4f" $worst]
