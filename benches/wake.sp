@@ -63,6 +63,11 @@ set num_threads=1
 save v(clk) v(xdut.p1) v(xdut.p2) v(xdut.rst) v(xdut.hold) i(vprobe) v(time_release) v(time_stop)
 + v(time_period) v(half) v(xdut.xquant.sp) v(xdut.xquant.sn) v(xdut.xquant.r3)
 run
+
+* keep the wake-up waveform for the datasheet plot
+set wr_singlescale
+set wr_vecnames
+wrdata wake.dat i(vprobe) v(xdut.hold) v(xdut.rst) v(xdut.p1)
 let release = v(time_release)[0] + 0.5n
 let tend = v(time_stop)[0]
 let tfrom = tend - 2u

@@ -54,15 +54,17 @@ Severity is *blocks* (a row cannot be met without the fix) or *risk* (a row can 
      - An offset near the 40 mV limit is 0.7 of a quantizer step and nearly doubles the v1 swing.
      - risk SNDR
      - Offset designed for 15 mV at 3 sigma; summer caps 100, 200 and 100 fF.
-     - ``comparator`` bench, 30 samples; the model's v1 peak against the OTA1 range is not built yet
-       (listed in signoff/pending).
+     - ``comparator`` bench, 30 samples. The ``model`` bench prints the v1 peak per side at every corner
+       and sample (139 to 192 mV at 4 MHz over 10 samples at each corner); OTA1's output range has no bench yet, so
+       the peak is not held against it (listed in signoff/pending).
    * - R6
      - OTA1 thermal noise was missing from the budget. Referred to the input it exceeds the switch noise,
        so peak SNDR at fast drops to 78 to 79 dB.
      - risk SNDR
      - Cu = 150 fF (Cs1 = 1.05 pF) and 1.5 times the OTA1 current.
-     - Not built yet: the model bench prints INT1's integrated .noise beside 8kT/Cs1 (listed in
-       signoff/pending).
+     - The ``model`` bench prints OTA1's white noise a sample referred to the input (int1_noise_*_uv,
+       292 to 303 uV at slow, 391 to 405 uV at fast) beside sqrt(8kT/Cs1) (ktc_*_uv, 148 and 202 uV),
+       both from ``signoff sim signoff/sakmod.toml model`` with 10 samples at each corner.
    * - R7
      - Symmetric SR latches settle at mid-rail in power-down and bias seven logic inputs at their trip
        point, about 0.5 mA against the 2 uA limit.
@@ -107,7 +109,11 @@ Severity is *blocks* (a row cannot be met without the fix) or *risk* (a row can 
      - risk SNDR
      - The model must take the .noise spectrum, add the in-band flicker part as low-frequency noise and
        fold only the white part; the noise budget gets a flicker term.
-     - Not built yet: part of the model (listed in signoff/pending).
+     - The model adds the flicker part as one random-phase tone on each in-band bin with the 1/f
+       density of the .noise fit, referred to the input by the switched top plates' (Cs1 + DAC)/Cs1
+       rather than the held phase's noise gain (doc/notes/model-flicker-referral.md). The ``model``
+       bench prints it as int1_flicker_*_nv: 456 to 554 nV/sqrt(Hz) at 1 kHz at slow, 716 to 874 at
+       fast.
    * - R12
      - The phase margin was only probed in phi2, where beta is about 0.3. In phi1 Cs1 and the DAC are off and
        beta is near 0.9, so the same OTA has a faster loop and less margin.

@@ -43,8 +43,10 @@ schematics; those figures are marked extracted. Corners are tt (1.2 V, 27 C), sl
 | power_1mhz | 80 uW | 38.1 uW, logic as standard cells | tt | extracted INT1 | met |
 | powerdown_current | 2 uA | 1.17 uA at fast, 0.032 uA at tt, 0.0039 uA at slow | all | extracted INT1 | met |
 | dwa_equation, dwa_shaping, logic_reset | 0, 1.0 element, 0 | 0 mismatches, usage integral 0.857, 0 unknown outputs | logic bench | logic | met |
-| sndr_1mhz, sndr_4mhz, model_agreement | | the real-number model is not built yet | | | open |
-| flow_violations, slack_slow, slack_fast | | the logic's flow is not set up yet | | | open |
+| sndr_1mhz | 76 dB | 76.66 dB (fast, sample 1), 78.57 dB at slow, 78.66 dB at tt | all, 10 samples each | model | met (signoff sim, outside CI) |
+| sndr_4mhz | 76 dB | 75.88 dB (fast, sample 1); 79.94 dB at slow, 78.72 dB at tt | all, 10 samples each | model | missed in 1 of 30 samples (signoff/pending) |
+| model_agreement | 0.5 % FS | 0.0412 % FS | tt, 4 MHz (signoff sim, outside CI) | model against extracted INT1 | met |
+| flow_violations, slack_slow, slack_fast | 0, 0 ns, 0 ns | 0 violations, 0.364 ns, 0.124 ns | slow and fast Liberty, 5 % derate | stock flow | met (signoff sim, outside CI) |
 
 The loop bench also prints the review figures of the same run (extracted INT1):
 
@@ -63,6 +65,12 @@ plates, which makes a gain error of about 0.6 % (doc/notes/int1-coupling-gain.md
 signoff/pending). The v1 peaks still exceed the 200 mV that the plan review set for OTA1's
 excursion (R2 in doc/design_review.rst). The INT1 fit takes each settled clock's step of v1 against
 b (x - y) + a v1 + c; b and a are the integrator's gain and leak.
+
+The model rows come from `signoff sim signoff/sakmod.toml model --corner C` runs outside CI on the
+work of this landing, with 10 mismatch samples at each corner (doc/datasheet.md gives the spread
+and the noise). At fast, 4 MHz, one sample misses 76 dB by 0.12 dB, set by OTA1's in-band flicker
+(doc/notes/model-flicker-referral.md). The planted fault summer_v1_branch (v1 weighed by one unit
+in the summer, v2 by two) brings the model to 42.6 to 57.3 dB at tt.
 
 Figures of the blocks on their own benches, from `signoff sim` runs on the schematics:
 
@@ -132,7 +140,8 @@ their sinc2-weighted mean.
 ## Using the project
 
 You need the machine's EDA tools on PATH (ngspice 45 with libngspice, xschem, Magic, KLayout,
-Verilator, Icarus Verilog, Yosys) and the ihp-sg13g2 PDK under `$PDK_ROOT` (default /opt/pdk). You also need `signoff`,
+Verilator, Icarus Verilog, Yosys, OpenROAD and OpenSTA), the ihp-sg13g2 PDK under `$PDK_ROOT`
+(default /opt/pdk) and OpenROAD-flow-scripts under `$FLOW_HOME`. You also need `signoff`,
 the project's sign-off command, on PATH. Only a run whose last line is SIGNOFF PASS is signed off;
 SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
@@ -140,8 +149,11 @@ SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 |---|---|
 | `make` | builds the netlists, the layout and the logic, then runs the whole loop at the typical corner in both modes and prints the decoded levels (about an hour) |
 | `make check` | builds everything from source, runs the tests (ending with 'N passed, N failed'), prints signoff/pending and runs `signoff run` whole on signoff/sakmod_int1.toml and then on signoff/sakmod.toml |
+| `make plots` | runs the model and the 1 MHz wake bench at tt and redraws the datasheet's plots in doc/ (needs gnuplot, Debian package gnuplot-nox) |
 
-`make layout` alone draws the first integrator into build/layout/ (seconds), and
+`make model` builds the real-number model (build/model/sakmod_model, Verilator), and
+`tclsh flow/flow.tcl` runs the logic through the kit's stock OpenROAD flow into build/flow
+(about 2 minutes). `make layout` alone draws the first integrator into build/layout/ (seconds), and
 `make doc/sakmod_int1_layout.png` renders its picture with the klayout module of `$PYTHON_EXE`.
 
 While you work on one block, run its bench at one corner, for example
@@ -156,17 +168,20 @@ CI (`.ci/run`) installs the Debian packages it uses and runs `make check` with a
 | spice/ | assemblies sakmod_int1, sakmod_int2, sakmod_quantizer and the top level sakmod |
 | layout/ | sakmod_int1.tcl, the Magic script that draws the first integrator's four leaf cells and joins them (doc/layout.md) |
 | rtl/ | sakmod_logic.sv (DWA pointer, selection, wake sequencer, DOUT) and its builds (logic.mk) |
-| benches/ | ngspice decks, the stability bench's command (stability.tcl), the step windows that the loop and wake decks include (step_windows.inc) and the DWA testbench (dwa.tcl) |
-| scripts/ | loop decoder (loop_decode.tcl), the loop bench's measurement (loop_post.tcl), a bench run at a crossing (crossing.tcl) and the layout picture (layout_png.py) |
-| tests/ | tcltest tests of the decoder (cases/ holds their inputs) and the planted faults (faults/) |
+| model/ | sakmod_model.sv, the real-number model of the loop around the logic (doc/model.md) |
+| flow/ | the stock-flow script, its configuration and constraints for sakmod_logic (doc/logic.md) |
+| benches/ | ngspice decks, the stability bench's command (stability.tcl), the model bench (model.tcl with its decks model_caps.sp and model_offsets.sp), the step windows that the loop and wake decks include (step_windows.inc) and the DWA testbench (dwa.tcl) |
+| scripts/ | loop decoder (loop_decode.tcl), the loop bench's measurement (loop_post.tcl), the SNDR measurement (sndr.tcl), a bench run at a crossing (crossing.tcl), the datasheet plots (plots.tcl) and the layout picture (layout_png.py) |
+| tests/ | tcltest tests of the decoder and the SNDR measurement (cases/ holds their inputs and its generator) and the planted faults (faults/) |
 | signoff/ | sign-off configurations (sakmod.toml for the whole circuit, sakmod_int1.toml for the drawn first integrator), the locked limits and the pending list |
-| doc/ | block guides, the review table (design_review.rst), the runs at the crossings of the ranges (crossings.md) and notes on design failures (notes/) |
+| doc/ | the datasheet (datasheet.md) with its plots, block guides, the model (model.md), the review table (design_review.rst), the runs at the crossings of the ranges (crossings.md) and notes on design failures (notes/) |
 
 ## Run times
 
 Wall time of one single-threaded run in the CI run of commit 97769ed (extracted first integrator,
 other blocks schematic), from the deck's writing to the last file of its run folder, with 8 cores
-shared by up to eight runs, so a run on an idle core is shorter.
+shared by up to eight runs, so a run on an idle core is shorter. The model and flow rows come from
+the `signoff sim` runs of this landing outside CI, beside a loop run.
 
 | bench | tt, 1 MHz | tt, 4 MHz | slow, 1 MHz | slow, 4 MHz | fast, 1 MHz | fast, 4 MHz |
 |---|---|---|---|---|---|---|
@@ -177,6 +192,8 @@ shared by up to eight runs, so a run on an idle core is shorter.
 | power (tt only) | 1076 s | 1554 s | | | | |
 | powerdown (no mode) | 134 s at tt | | 340 s | | 139 s | |
 | comparator (tt only) | 9 to 15 s a sample, 30 samples | | | | | |
+| model (both modes in one run) | 10 samples in 7.2 min on 8 cores, 34.5 min of CPU | | 10 samples in 8.9 min, 39.1 min of CPU | | 10 samples in 5.6 min, 27.9 min of CPU | |
+| flow (no corners) | 115 s wall, 99 s of CPU | | | | | |
 
 The whole `.ci/run` took 97 minutes, most of it the six loop runs side by side. That misses the
 20 minute budget of a loop run and the 60 minutes of the whole run; doc/notes/loop-runtime.md gives
