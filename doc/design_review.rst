@@ -64,7 +64,7 @@ Severity is *blocks* (a row cannot be met without the fix) or *risk* (a row can 
      - Cu = 150 fF (Cs1 = 1.05 pF) and 1.5 times the OTA1 current.
      - The ``model`` bench prints OTA1's white noise a sample referred to the input (int1_noise_*_uv,
        292 to 303 uV at slow, 391 to 405 uV at fast) beside sqrt(8kT/Cs1) (ktc_*_uv, 148 and 202 uV),
-       both from ``signoff sim signoff/sakmod.toml model`` with 10 samples at each corner.
+       both from the ``model`` bench with 10 samples at each corner in the CI run of commit d373f65.
    * - R7
      - Symmetric SR latches settle at mid-rail in power-down and bias seven logic inputs at their trip
        point, about 0.5 mA against the 2 uA limit.

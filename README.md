@@ -21,12 +21,14 @@ that sets the full scale. A pin selects a 1 MHz clock at low bias or a 4 MHz clo
 
 ## Results
 
-The figures below come from `.ci/run` in a clean clone of commit 97769ed (2026-12-24). The first
+The figures below come from `.ci/run` in a clean clone of commit d373f65 (2026-12-25), which gave
+every transistor figure of the CI run of commit 97769ed again, to the last digit printed. The first
 integrator is drawn (doc/layout.md), and every whole-circuit bench (loop, wake, power, power-down,
 stability) simulates the flat extraction of sakmod_int1 (C only) with the other blocks as
 schematics; those figures are marked extracted. Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V,
 -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives); modes are 1 MHz (FAST low) and
-4 MHz (FAST high). signoff/sakmod_int1.toml ended SIGNOFF PASS and signoff/sakmod.toml SIGNOFF OPEN.
+4 MHz (FAST high). signoff/sakmod_int1.toml ended SIGNOFF PASS and signoff/sakmod.toml SIGNOFF OPEN,
+with sndr_4mhz its only open row.
 
 | row | limit | result | where | netlist | status |
 |---|---|---|---|---|---|
@@ -43,10 +45,10 @@ schematics; those figures are marked extracted. Corners are tt (1.2 V, 27 C), sl
 | power_1mhz | 80 uW | 38.1 uW, logic as standard cells | tt | extracted INT1 | met |
 | powerdown_current | 2 uA | 1.17 uA at fast, 0.032 uA at tt, 0.0039 uA at slow | all | extracted INT1 | met |
 | dwa_equation, dwa_shaping, logic_reset | 0, 1.0 element, 0 | 0 mismatches, usage integral 0.857, 0 unknown outputs | logic bench | logic | met |
-| sndr_1mhz | 76 dB | 76.66 dB (fast, sample 1), 78.57 dB at slow, 78.66 dB at tt | all, 10 samples each | model | met (signoff sim, outside CI) |
+| sndr_1mhz | 76 dB | 76.66 dB (fast, sample 1), 78.57 dB at slow, 78.66 dB at tt | all, 10 samples each | model | met |
 | sndr_4mhz | 76 dB | 75.88 dB (fast, sample 1); 79.94 dB at slow, 78.72 dB at tt | all, 10 samples each | model | missed in 1 of 30 samples (signoff/pending) |
-| model_agreement | 0.5 % FS | 0.0412 % FS | tt, 4 MHz (signoff sim, outside CI) | model against extracted INT1 | met |
-| flow_violations, slack_slow, slack_fast | 0, 0 ns, 0 ns | 0 violations, 0.364 ns, 0.124 ns | slow and fast Liberty, 5 % derate | stock flow | met (signoff sim, outside CI) |
+| model_agreement | 0.5 % FS | 0.0412 % FS (0.0275 to 0.0412 over the six runs) | all, both modes | model against extracted INT1 | met |
+| flow_violations, slack_slow, slack_fast | 0, 0 ns, 0 ns | 0 violations, 0.364 ns, 0.124 ns | slow and fast Liberty, 5 % derate | stock flow | met |
 
 The loop bench also prints the review figures of the same run (extracted INT1):
 
@@ -66,11 +68,11 @@ signoff/pending). The v1 peaks still exceed the 200 mV that the plan review set 
 excursion (R2 in doc/design_review.rst). The INT1 fit takes each settled clock's step of v1 against
 b (x - y) + a v1 + c; b and a are the integrator's gain and leak.
 
-The model rows come from `signoff sim signoff/sakmod.toml model --corner C` runs outside CI on the
-work of this landing, with 10 mismatch samples at each corner (doc/datasheet.md gives the spread
-and the noise). At fast, 4 MHz, one sample misses 76 dB by 0.12 dB, set by OTA1's in-band flicker
+The model rows run 10 mismatch samples at each corner (doc/datasheet.md gives the spread and the
+noise). At fast, 4 MHz, one sample misses 76 dB by 0.12 dB, set by OTA1's in-band flicker
 (doc/notes/model-flicker-referral.md). The planted fault summer_v1_branch (v1 weighed by one unit
-in the summer, v2 by two) brings the model to 42.6 to 57.3 dB at tt.
+in the summer, v2 by two) brings the model to 42.6 to 57.3 dB at tt, and the fault check passed in
+the same CI run.
 
 Figures of the blocks on their own benches, from `signoff sim` runs on the schematics:
 
@@ -178,25 +180,26 @@ CI (`.ci/run`) installs the Debian packages it uses and runs `make check` with a
 
 ## Run times
 
-Wall time of one single-threaded run in the CI run of commit 97769ed (extracted first integrator,
-other blocks schematic), from the deck's writing to the last file of its run folder, with 8 cores
-shared by up to eight runs, so a run on an idle core is shorter. The model and flow rows come from
-the `signoff sim` runs of this landing outside CI, beside a loop run.
+Wall time of one single-threaded run in the CI run of commit d373f65 (extracted first integrator,
+other blocks schematic), from the first to the last file of its run folder, with 8 cores shared by
+up to eight runs, so a run on an idle core is shorter.
 
 | bench | tt, 1 MHz | tt, 4 MHz | slow, 1 MHz | slow, 4 MHz | fast, 1 MHz | fast, 4 MHz |
 |---|---|---|---|---|---|---|
-| loop | 5590 s | 5562 s | 5581 s | 5585 s | 5678 s | 5667 s |
-| wake | 137 s | 543 s | 139 s | 563 s | 162 s | 578 s |
-| stability | 50 s | 77 s | 57 s | 130 s | 56 s | 69 s |
-| startup | 4 s | 4 s | 5 s | 5 s | 3 s | 4 s |
-| power (tt only) | 1076 s | 1554 s | | | | |
-| powerdown (no mode) | 134 s at tt | | 340 s | | 139 s | |
-| comparator (tt only) | 9 to 15 s a sample, 30 samples | | | | | |
-| model (both modes in one run) | 10 samples in 7.2 min on 8 cores, 34.5 min of CPU | | 10 samples in 8.9 min, 39.1 min of CPU | | 10 samples in 5.6 min, 27.9 min of CPU | |
-| flow (no corners) | 115 s wall, 99 s of CPU | | | | | |
+| loop | 5065 s | 5161 s | 5087 s | 5174 s | 5146 s | 5238 s |
+| wake | 145 s | 546 s | 168 s | 491 s | 149 s | 462 s |
+| stability | 72 s | 71 s | 61 s | 71 s | 62 s | 81 s |
+| startup | 3 s | 4 s | 4 s | 4 s | 4 s | 4 s |
+| power (tt only) | 925 s | 1263 s | | | | |
+| powerdown (no mode) | 120 s at tt | | 275 s | | 120 s | |
+| comparator (tt only) | 260 s for 30 samples | | | | | |
+| model (both modes a run) | 146 to 224 s a sample, 5221 s for the 30 samples of the three corners | | | | | |
+| flow (no corners) | 84 s | | | | | |
+| dwa (no corners) | 6 s | | | | | |
 
-The whole `.ci/run` took 97 minutes, most of it the six loop runs side by side. That misses the
-20 minute budget of a loop run and the 60 minutes of the whole run; doc/notes/loop-runtime.md gives
-the cost and what was tried, and the miss is listed in signoff/pending. On the schematics (CI run of
-commit 29d8107) a loop run took 3500 to 3710 s. The loop bench's time-out in signoff/sakmod.toml is
-150 minutes for that reason.
+These runs add up to 41,547 s (692 minutes); the faults took 336 s of wall time and the first
+integrator's configuration about 2 minutes. The whole `.ci/run` took 95 minutes, most of it the six
+loop runs side by side, with 42,618 s of CPU in all. That misses the 20 minute budget of a loop run,
+the 1 minute a sample of the model and the 200 minutes of single-core time that a two-core machine
+allows; doc/notes/loop-runtime.md gives the loop's cost and what was tried, and both misses are
+listed in signoff/pending. The loop bench's time-out in signoff/sakmod.toml is 150 minutes.

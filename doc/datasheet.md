@@ -43,7 +43,7 @@ A code k stands for the level (2k - 7)/7 of full scale.
 
 | event | timing | run |
 |---|---|---|
-| PD release to bias within 2 % and the first conversion clock | 8.259 us (slow, 1 MHz) at most; 6.568 to 6.572 us at 4 MHz | `wake` bench, every corner and mode, CI run of 97769ed, extracted INT1 |
+| PD release to bias within 2 % and the first conversion clock | 8.259 us (slow, 1 MHz) at most; 6.568 to 6.572 us at 4 MHz | `wake` bench, every corner and mode, CI run of d373f65, extracted INT1 |
 | integrator reset after the release | until the 7th (1 MHz) or 25th (4 MHz) rising CLK edge, 6 us or more | logic, `dwa` bench |
 | DOUT | changes a few ns after CLK rises, stable when CLK falls | `loop` bench: DOUT equals therm in every decoded cycle of the six runs |
 | first code after the wake | discard it: the first decision sees a summer reset at the input | doc/notes/loop-first-decision.md |
@@ -57,9 +57,9 @@ fast=0`, extracted INT1): the supply current, HOLD and the integrator reset afte
 
 | figure | result | limit | run |
 |---|---|---|---|
-| power at 4 MHz, tt | 135.3 uW | 220 uW | `power` bench, CI run of 97769ed, extracted INT1, logic as standard cells |
+| power at 4 MHz, tt | 135.3 uW | 220 uW | `power` bench, CI run of d373f65, extracted INT1, logic as standard cells |
 | power at 1 MHz, tt | 38.1 uW | 80 uW | same |
-| power-down current | 1.17 uA (fast, 85 C), 0.032 uA (tt), 0.0039 uA (slow) | 2 uA | `powerdown` bench, CI run of 97769ed, extracted INT1 |
+| power-down current | 1.17 uA (fast, 85 C), 0.032 uA (tt), 0.0039 uA (slow) | 2 uA | `powerdown` bench, CI run of d373f65, extracted INT1 |
 
 ## Signal performance
 
@@ -69,9 +69,8 @@ schematic summer and second integrator, the comparator offsets, and the OTA gain
 rate and .noise. Peak SNDR is the best of an amplitude sweep from -12 to -1 dBFS, from 16384 codes
 at OSR 64. The noise of the clocked circuit is an estimate from .noise of the held phase.
 
-Peak SNDR and in-band SFDR over 10 mismatch samples at each corner, from `signoff sim
-signoff/sakmod.toml model --corner C` (model, extracted INT1 capacitors, schematic blocks
-otherwise):
+Peak SNDR and in-band SFDR over 10 mismatch samples at each corner, from the `model` bench in the
+CI run of d373f65 (model, extracted INT1 capacitors, schematic blocks otherwise):
 
 | corner | peak SNDR, 1 MHz | peak SNDR, 4 MHz | in-band SFDR, 1 MHz | in-band SFDR, 4 MHz |
 |---|---|---|---|---|
@@ -103,7 +102,7 @@ model, no mismatch).
 
 | figure | result | run |
 |---|---|---|
-| comparator offset, untrimmed, 3 sigma about the mean | 15.1 mV (40 mV limit), from -15.1 to 14.4 mV | `comparator` bench, tt, 30 mismatch samples, CI run of 97769ed, schematic |
+| comparator offset, untrimmed, 3 sigma about the mean | 15.1 mV (40 mV limit), from -15.1 to 14.4 mV | `comparator` bench, tt, 30 mismatch samples, CI run of d373f65, schematic |
 | comparator thresholds referred to the input, sigma over 10 samples | 28 to 48 mV (0.10 to 0.17 of a quantizer step) | `model` bench, comparator-offset deck, each corner, model input from schematic comparators and ladder |
 | largest threshold error referred to the input | 96 mV (slow) | same |
 | the seven DAC units within a sample | within 0.3 % of each other (137.63 to 138.04 fF in fast sample 1) | `model` bench, capacitance deck on the extracted array |
@@ -113,27 +112,27 @@ model, no mismatch).
 
 | row | limit | result | run | from |
 |---|---|---|---|---|
-| function_typical | 0.5 % FS | 0.3352 % FS (1 MHz), 0.3420 % FS (4 MHz) | `loop`, tt, CI run of 97769ed | extracted INT1 |
-| mean_code | 0.5 % FS | 0.3695 % FS at worst (fast) | `loop`, every corner and mode, CI run of 97769ed | extracted INT1 |
-| wake_time | 10 us | 8.259 us (slow, 1 MHz) | `wake`, every corner and mode, CI run of 97769ed | extracted INT1 |
-| bias_startup | 0.98 to 1.02 | 1.000 | `startup`, every corner and mode, CI run of 97769ed | schematic |
-| int1_pm_dm | 55 deg | 70.1 deg (fast, 4 MHz) | `stability`, CI run of 97769ed | extracted |
+| function_typical | 0.5 % FS | 0.3352 % FS (1 MHz), 0.3420 % FS (4 MHz) | `loop`, tt, CI run of d373f65 | extracted INT1 |
+| mean_code | 0.5 % FS | 0.3695 % FS at worst (fast) | `loop`, every corner and mode, CI run of d373f65 | extracted INT1 |
+| wake_time | 10 us | 8.259 us (slow, 1 MHz) | `wake`, every corner and mode, CI run of d373f65 | extracted INT1 |
+| bias_startup | 0.98 to 1.02 | 1.000 | `startup`, every corner and mode, CI run of d373f65 | schematic |
+| int1_pm_dm | 55 deg | 70.1 deg (fast, 4 MHz) | `stability`, CI run of d373f65 | extracted |
 | int1_pm_cm | 55 deg | 88.6 deg (slow, 4 MHz) | same | extracted |
 | int2_pm_dm | 55 deg | 75.9 deg (fast, 4 MHz) | same | schematic INT2, extracted INT1 |
 | int2_pm_cm | 55 deg | 81.9 deg (slow, 4 MHz) | same | schematic INT2, extracted INT1 |
-| comparator_offset | 40 mV | 15.1 mV | `comparator`, tt, 30 samples, CI run of 97769ed | schematic |
-| power_4mhz | 220 uW | 135.3 uW | `power`, tt, CI run of 97769ed | extracted INT1 |
+| comparator_offset | 40 mV | 15.1 mV | `comparator`, tt, 30 samples, CI run of d373f65 | schematic |
+| power_4mhz | 220 uW | 135.3 uW | `power`, tt, CI run of d373f65 | extracted INT1 |
 | power_1mhz | 80 uW | 38.1 uW | same | extracted INT1 |
-| powerdown_current | 2 uA | 1.17 uA | `powerdown`, fast, CI run of 97769ed | extracted INT1 |
-| sndr_1mhz | 76 dB | 76.66 dB (fast sample 1) | `model`, every corner, 10 samples, signoff sim outside CI | model |
+| powerdown_current | 2 uA | 1.17 uA | `powerdown`, fast, CI run of d373f65 | extracted INT1 |
+| sndr_1mhz | 76 dB | 76.66 dB (fast sample 1) | `model`, every corner, 10 samples, CI run of d373f65 | model |
 | sndr_4mhz | 76 dB | 75.88 dB (fast sample 1), missed, listed in signoff/pending | same | model |
-| model_agreement | 0.5 % FS | 0.0412 % FS (tt, 4 MHz) | `signoff sim signoff/sakmod.toml loop --corner tt --at fast=1` outside CI, its post rerun on the record | model against extracted INT1 |
+| model_agreement | 0.5 % FS | 0.0412 % FS (0.0275 to 0.0412) | `loop`, every corner and mode, CI run of d373f65 | model against extracted INT1 |
 | sndr_stretch_1mhz, sndr_stretch_4mhz | 80 dB, stretch | 76.66 and 75.88 dB | `model`, as above | model |
 | sfdr_stretch_1mhz, sfdr_stretch_4mhz | 88 dB, stretch | 79.6 and 78.7 dB | same | model |
-| dwa_equation | 0 | 0 mismatches | `dwa`, CI run of 97769ed | logic |
+| dwa_equation | 0 | 0 mismatches | `dwa`, CI run of d373f65 | logic |
 | dwa_shaping | 1.0 element | 0.857 | same | logic |
 | logic_reset | 0 | 0 unknown outputs | same | logic |
-| flow_violations | 0 | 0 | `signoff sim signoff/sakmod.toml flow` | stock flow |
+| flow_violations | 0 | 0 | `flow`, CI run of d373f65 | stock flow |
 | slack_slow | 0 ns | 0.364 ns | same | stock flow |
 | slack_fast | 0 ns | 0.124 ns | same | stock flow |
 
