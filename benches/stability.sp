@@ -587,12 +587,13 @@ if $failed = 0
   * model figures of phase 2: OTA gain at 1 kHz, feedback factor as loop gain over OTA gain at a
   * hundredth of the loop's unity frequency, gain-bandwidth as unity frequency over that factor,
   * slew rate
-  let found = vector(5)
+  let found = vector(6)
   let found[0] = slews[0]
   let found[1] = slews[1]
   let found[2] = gains[4] + 900
   let found[3] = gains[6] + 900
-  let found[4] = a0s[4] + a0s[6] + 1000
+  let found[4] = a0s[4] + 900
+  let found[5] = a0s[6] + 900
   if vecmin(found) > 0
     let int1_a0_db = a0s[4]
     let int1_beta = 10^(gains[4] / 20)
