@@ -65,6 +65,34 @@ proc model::includes {} {
     return $result
 }
 
+# Extracted wiring capacitance on INT1's summing node and top plate (VG and TP), mean of the sides
+proc model::vg_wiring {} {
+    set channel [open [environment SIGNOFF_NETLIST]]
+    set lines [split [read $channel] "\n"]
+    close $channel
+    set inside 0
+    set total 0.0
+    set found 0
+    foreach line $lines {
+        if {[regexp -nocase {^\s*\.subckt\s+sakmod_int1\s} $line]} {set inside 1; continue}
+        if {$inside && [regexp -nocase {^\s*\.ends} $line]} break
+        if {!$inside || ![regexp -nocase {^\s*c\S*\s+(\S+)\s+(\S+)\s+(\S+)} $line -> a b value]} continue
+        set sides [lmap node [list $a $b] {expr {[string tolower $node] in {vgp tpp vgn tpn}}}]
+        if {[lindex $sides 0] == [lindex $sides 1]} continue
+        set scale [dict create f 1e-15 a 1e-18 p 1e-12]
+        if {[regexp -nocase {^([0-9.e+-]+)([fap]?)$} $value -> number unit] && [string is double -strict $number]} {
+            set factor [expr {$unit eq "" ? 1.0 : [dict get $scale [string tolower $unit]]}]
+            set total [expr {$total + $number * $factor}]
+            incr found
+        } else {
+            error "vg_wiring: unparsed capacitor '$line'"
+        }
+    }
+    if {!$inside} { return "" }
+    if {$found == 0} { error "vg_wiring: no extracted wiring on VG and TP in sakmod_int1" }
+    return [expr {$total / 2}]
+}
+
 # Write a deck from a bench file with the includes in front, run it and return its output
 proc model::run_deck {dir name source} {
     variable root
@@ -129,7 +157,7 @@ proc model::capacitors {dir} {
             }
         }
     }
-    foreach plate {bsp bsn dp0 dp6 dn0 dn6 v1p v1n b2p b2n v2p v2n bxp bxn bv1p bv1n bv2p bv2n} {
+    foreach plate {tpp tpn bsp bsn dp0 dp6 dn0 dn6 v1p v1n b2p b2n v2p v2n bxp bxn bv1p bv1n bv2p bv2n} {
         if {![dict exists $coupling $plate]} { error "caps printed nothing for plate $plate" }
     }
 
@@ -137,6 +165,7 @@ proc model::capacitors {dir} {
     set c [dict create]
     dict set c cs1 [expr {([dict get $coupling bsp vg1p] + [dict get $coupling bsn vg1n]) / 2}]
     dict set c ci1 [expr {([dict get $coupling v1p vg1p] + [dict get $coupling v1n vg1n]) / 2}]
+    dict set c ctp1 [expr {([dict get $coupling tpp self] + [dict get $coupling tpn self]) / 2}]
     for {set i 0} {$i < 7} {incr i} {
         dict set c cu$i [expr {([dict get $coupling dp$i vg1p] + [dict get $coupling dn$i vg1n]) / 2}]
     }
@@ -201,7 +230,7 @@ proc model::integrators {dir fast} {
         error "stability bench failed at fast=$fast, see $folder/model.log"
     }
     return [figures $output {int1_a0_db int1_gbw_mhz int1_beta int1_slew_v_per_us
-        int1_noise_white_out_uv int1_noise_gain int1_flicker_in_nv
+        int1_noise_white_out_uv int1_noise_gain int1_flicker_in_nv int1_ota_noise_1k_nv int1_cvg_ff
         int2_a0_db int2_gbw_mhz int2_beta int2_slew_v_per_us} stability]
 }
 
@@ -226,7 +255,12 @@ proc model::parameters {caps thresholds integrators fast vref temperature} {
     for {set i 0} {$i < 7} {incr i} { set dac [expr {$dac + [dict get $caps cu$i]}] }
     set ci1 [dict get $caps ci1]
     set ci2 [dict get $caps ci2]
-    dict set p cp1 [expr {max(0.0, $ci1 / [dict get $integrators int1_beta] - $ci1 - [dict get $caps cs1] - $dac)}]
+    # INT1's phase 2 feedback factor from the capacitance on VG, which the stability bench drives
+    # with OTA1 biased and its outputs held
+    set cvg [expr {[dict get $integrators int1_cvg_ff] * 1e-15}]
+    dict set p cp1 [expr {max(0.0, $cvg - $ci1 - [dict get $caps cs1] - $dac)}]
+    set beta1 [expr {$ci1 / ($ci1 + [dict get $caps cs1] + $dac + [dict get $p cp1])}]
+    dict set p beta1 $beta1
     dict set p cp2 [expr {max(0.0, $ci2 / [dict get $integrators int2_beta] - $ci2 - [dict get $caps cs2])}]
 
     # summer weights and attenuation
@@ -245,12 +279,13 @@ proc model::parameters {caps thresholds integrators fast vref temperature} {
         dict set p offset$j [expr {$attenuation * ($measured - $ideal)}]
     }
 
-    # OTAs
+    # OTAs; OTA1's gain-bandwidth is the unity frequency of INT1's loop over that feedback factor
     foreach stage {1 2} {
         dict set p a0_$stage [expr {pow(10.0, [dict get $integrators int${stage}_a0_db] / 20.0)}]
         dict set p gbw_$stage [expr {[dict get $integrators int${stage}_gbw_mhz] * 1e6}]
         dict set p slew_$stage [expr {[dict get $integrators int${stage}_slew_v_per_us] * 1e6}]
     }
+    dict set p gbw_1 [expr {[dict get $p gbw_1] * [dict get $integrators int1_beta] / $beta1}]
 
     # noise referred to the input: kT/C of both phases and OTA1's white noise a sample, flicker apart
     set kt [expr {$boltzmann * [dict get $p temperature]}]
@@ -258,12 +293,15 @@ proc model::parameters {caps thresholds integrators fast vref temperature} {
     set ota [expr {pow([dict get $integrators int1_noise_white_out_uv] * 1e-6 / [dict get $integrators int1_noise_gain], 2)}]
     dict set p sigma_sample [expr {sqrt($switches + $ota)}]
 
-    # Flicker moves slower than the clock, so it acts as an offset of VG. Each clock the switched
-    # top plates (Cs1 and the DAC) carry it into Ci1, which refers it to the input by (Cs1 + DAC) / Cs1,
-    # not by the held phase's noise gain 1 / beta.
-    set flicker_ota [expr {[dict get $integrators int1_flicker_in_nv] * 1e-9 * [dict get $integrators int1_noise_gain] * [dict get $integrators int1_beta]}]
-    dict set p flicker_1k [expr {$flicker_ota * ([dict get $caps cs1] + $dac) / [dict get $caps cs1]}]
+    # OTA1's flicker is its own input noise at 1 kHz with its feedback opened. Flicker moves slower
+    # than the clock, so it acts as an offset of VG. Each clock the top plates (Cs1, the DAC units and
+    # their wiring) swing between VCMI and VG and carry it into Ci1, which refers it to the input by
+    # the top plate's own capacitance over Cs1.
+    set flicker_ota [expr {[dict get $integrators int1_ota_noise_1k_nv] * 1e-9}]
+    dict set p referral [expr {[dict get $caps ctp1] / [dict get $caps cs1]}]
+    dict set p flicker_1k [expr {$flicker_ota * [dict get $p referral]}]
     dict set p flicker_ota_nv [expr {$flicker_ota * 1e9}]
+    dict set p flicker_held_nv [expr {[dict get $integrators int1_flicker_in_nv] * [dict get $integrators int1_noise_gain] * [dict get $integrators int1_beta]}]
     dict set p ktc_uv [expr {sqrt($switches) * 1e6}]
     dict set p ota_noise_uv [expr {sqrt($ota) * 1e6}]
     return $p
@@ -274,7 +312,7 @@ proc model::parameters {caps thresholds integrators fast vref temperature} {
 # figures move it (dc_ota_effect_*_pct).
 proc model::dc_parameters {caps fast vref temperature} {
     set integrators [dict create int1_a0_db 200 int1_gbw_mhz 1e6 int1_beta 1.0 int1_slew_v_per_us 1e6 \
-        int1_noise_white_out_uv 0 int1_noise_gain 1 int1_flicker_in_nv 0 \
+        int1_noise_white_out_uv 0 int1_noise_gain 1 int1_flicker_in_nv 0 int1_ota_noise_1k_nv 0 int1_cvg_ff 0 \
         int2_a0_db 200 int2_gbw_mhz 1e6 int2_beta 1.0 int2_slew_v_per_us 1e6]
     set thresholds [dict create]
     for {set j 0} {$j < 7} {incr j} {
@@ -293,7 +331,7 @@ proc model::simulate {dir name parameters run} {
     set path [file join $dir $name.params]
     set channel [open $path w]
     dict for {key value} [dict merge [dict create record_length $record_length signal_bin $signal_bin skip $skip] $parameters $run] {
-        if {$key in {ktc_uv ota_noise_uv flicker_ota_nv}} continue
+        if {$key in {ktc_uv ota_noise_uv flicker_ota_nv flicker_held_nv referral beta1}} continue
         puts $channel "$key $value"
     }
     close $channel
@@ -387,6 +425,12 @@ proc model::main {} {
     puts [format "model: Cs1 %.1f fF, Ci1 %.1f fF, DAC units %s fF" [expr {[dict get $caps cs1] * 1e15}] \
         [expr {[dict get $caps ci1] * 1e15}] [join [lmap i {0 1 2 3 4 5 6} {format %.2f [expr {[dict get $caps cu$i] * 1e15}]}] " "]]
     set thresholds [thresholds $dir $vref]
+    set wiring [vg_wiring]
+    if {$wiring eq ""} {
+        puts "model: sakmod_int1 is not extracted here, so vg_wiring_ff is not printed"
+    } else {
+        puts [format "vg_wiring_ff = %.1f" [expr {$wiring * 1e15}]]
+    }
 
     # OTA2's DC gain comes from the 1 MHz held phase in both modes. The stability bench runs the
     # integrators open loop, and over the 20 clocks of its 4 MHz run OTA offsets under mismatch can
@@ -408,6 +452,16 @@ proc model::main {} {
         puts [format "int1_noise_%s_uv = %.1f" $mode [dict get $p ota_noise_uv]]
         puts [format "ktc_%s_uv = %.1f" $mode [dict get $p ktc_uv]]
         puts [format "int1_flicker_%s_nv = %.1f" $mode [expr {[dict get $p flicker_1k] * 1e9}]]
+
+        # OTA1's flicker and Cp1 that the model takes, beside their sources
+        set open [dict get $integrators int1_ota_noise_1k_nv]
+        puts [format "ota1_noise_open_%s_nv = %.1f" $mode $open]
+        puts [format "ota1_flicker_model_%s_nv = %.1f" $mode [dict get $p flicker_ota_nv]]
+        puts [format "ota1_flicker_held_%s_nv = %.1f" $mode [dict get $p flicker_held_nv]]
+        puts [format "flicker_model_over_open = %.4f" [expr {[dict get $p flicker_ota_nv] / $open}]]
+        puts [format "flicker_referral_%s = %.3f" $mode [dict get $p referral]]
+        puts [format "cp1_%s_ff = %.1f" $mode [expr {[dict get $p cp1] * 1e15}]]
+        puts [format "beta1_%s = %.4f" $mode [dict get $p beta1]]
 
         # how far the OTA figures move the DC means of the loop bench
         set levels {-0.55 0.08 0.62}

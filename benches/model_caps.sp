@@ -84,8 +84,9 @@ set num_threads=1
 op
 
 * drive one plate at a time at 1 MHz and read the currents into the held plates
+* TPP and TPN first: a top plate's own capacitance carries an offset of VG into Ci1 each clock
 
-foreach plate bsp bsn dp0 dp1 dp2 dp3 dp4 dp5 dp6 dn0 dn1 dn2 dn3 dn4 dn5 dn6 v1p v1n b2p b2n v2p v2n bxp bxn bv1p bv1n bv2p bv2n
+foreach plate tpp tpn bsp bsn dp0 dp1 dp2 dp3 dp4 dp5 dp6 dn0 dn1 dn2 dn3 dn4 dn5 dn6 v1p v1n b2p b2n v2p v2n bxp bxn bv1p bv1n bv2p bv2n
   alter @vh_{$plate}[acmag] = 1
   ac lin 1 1e6 1e6
   let vg1p = abs(imag(i(vh_tpp) + i(vh_vgp))) / 6.283185307179586e6

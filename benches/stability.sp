@@ -107,9 +107,9 @@ cw_sn sn vss 35f
 * leakage (up to 1 nA at fast, 85 C) would pull a node on a 1 Tohm tie volts away, while 10 Mohm
 * stays over 1000 times the node impedance at the loop's unity-gain frequency.
 rt0 xint1.vgp t0 1T noisy=0
-vt0 t0 0 0.3
+vt0 t0 0 dc 0.3 ac 0
 rt1 xint1.vgn t1 1T noisy=0
-vt1 t1 0 0.3
+vt1 t1 0 dc 0.3 ac 0
 rt2 xint1.bsp t2 1T noisy=0
 vt2 t2 0 {cm}
 rt3 xint1.bsn t3 1T noisy=0
@@ -214,6 +214,12 @@ rx1 x1 xint1.bsn 1e15 noisy=0
 vx2 xint2.xnet.bsp x2 dc 0 ac 0 pulse(0 0 0 1n 1n 1 2)
 rx2 x2 xint2.xnet.bsn 1e15 noisy=0
 
+* OTA1 output holds for the capacitance run on VG, 1 Tohm in every other run
+rv1p v1p tv1p 1T noisy=0
+vv1p tv1p 0 0.45
+rv1n v1n tv1n 1T noisy=0
+vv1n tv1n 0 0.45
+
 * INT2 differential probe
 vd2p xint2.vgp xint2.xnet.xcip.1 dc 0 ac 0
 vd2n xint2.vgn xint2.xnet.xcin.1 dc 0 ac 0
@@ -278,6 +284,9 @@ let ties1[18] = ties1[18] - vbp[$&end1] - (v1p[$&end1] + v1n[$&end1]) / 2 + vcmo
 let ties2[18] = ties2[18] - vbp[$&end2] - (v1p[$&end2] + v1n[$&end2]) / 2 + vcmo[$&end2]
 let ties1[23] = ties1[23] - vbp[$&end1] - (v2p[$&end1] + v2n[$&end1]) / 2 + vcmo[$&end1]
 let ties2[23] = ties2[23] - vbp[$&end2] - (v2p[$&end2] + v2n[$&end2]) / 2 + vcmo[$&end2]
+let v1held = vector(2)
+let v1held[0] = v1p[$&end2]
+let v1held[1] = v1n[$&end2]
 let cm1 = vector(3)
 let cm2 = vector(3)
 let cm1[1] = (v1p[$&end1] + v1n[$&end1]) / 2
@@ -289,6 +298,7 @@ let a0s = vector(8) * 0 - 1000
 let gains = vector(8) * 0 - 1000
 let unity = vector(8) * 0 - 1000
 let slews = vector(2) * 0 - 1000
+let opens = vector(2) * 0 - 1000
 
 * mark the phase in which each tie holds a capacitor-only node (3 for both, 0 for neither)
 * In the other phase the node is driven, and a stiff tie there would only load the OTA.
@@ -532,10 +542,41 @@ foreach phase 2 1
     noise v(v1p, v1n) vx1 dec 20 1k 1g
     setplot previous
     wrdata int1_noise.txt onoise_spectrum inoise_spectrum
-    alter rt0 r=10Meg
-    alter rt1 r=10Meg
     alter rh0 r=1T
     alter rh1 r=1T
+
+    * OTA1 on its own: VG held on its ties through 1 ohm, which opens the feedback through Ci1
+    * and shunts the leakage noise of the floating VG nodes. The noise is referred to the tie
+    * source on VGP, so it is OTA1's differential input noise.
+    alter rt0 r=1
+    alter rt1 r=1
+    noise v(v1p, v1n) vt0 dec 10 1k 10k
+    setplot previous
+    let ota1_noise = inoise_spectrum[0]
+    set current = $curplot
+    setplot $settled
+    let opens[0] = {$current}.ota1_noise
+
+    * capacitance on VG with OTA1 biased: VG driven against held outputs
+    let value = v1held[0]
+    alter vv1p dc = $&value
+    let value = v1held[1]
+    alter vv1n dc = $&value
+    alter rv1p r=1
+    alter rv1n r=1
+    alter vt0 acmag=1
+    alter vt1 acmag=-1
+    ac lin 1 100k 100k
+    let cvg = abs(imag(i(vt0))) / (2 * pi * 1e5)
+    set current = $curplot
+    alter vt0 acmag=0
+    alter vt1 acmag=0
+    alter rv1p r=1T
+    alter rv1n r=1T
+    alter rt0 r=10Meg
+    alter rt1 r=10Meg
+    setplot $settled
+    let opens[1] = {$current}.cvg
 
     * a 1 V step across both sampling plates, slope after the edge
     alter rx2 r=50
@@ -584,16 +625,18 @@ if $failed = 0
   let int2_pm_cm_deg = vecmin(pair)
   print int1_pm_dm_deg int1_pm_cm_deg int2_pm_dm_deg int2_pm_cm_deg
 
-  * model figures of phase 2: OTA gain at 1 kHz, feedback factor as loop gain over OTA gain at a
-  * hundredth of the loop's unity frequency, gain-bandwidth as unity frequency over that factor,
-  * slew rate
-  let found = vector(6)
+  * model figures of phase 2: OTA gain at 1 kHz, loop gain over OTA gain at a hundredth of the
+  * loop's unity frequency (int*_beta), unity frequency over that ratio (int*_gbw_mhz), slew rate;
+  * OTA1's own input noise at 1 kHz and the capacitance on INT1's VG
+  let found = vector(8)
   let found[0] = slews[0]
   let found[1] = slews[1]
   let found[2] = gains[4] + 900
   let found[3] = gains[6] + 900
   let found[4] = a0s[4] + 900
   let found[5] = a0s[6] + 900
+  let found[6] = opens[0] + 900
+  let found[7] = opens[1] + 900
   if vecmin(found) > 0
     let int1_a0_db = a0s[4]
     let int1_beta = 10^(gains[4] / 20)
@@ -605,6 +648,9 @@ if $failed = 0
     let int2_slew_v_per_us = slews[1] / 1e6
     print int1_a0_db int1_beta int1_gbw_mhz int1_slew_v_per_us
     print int2_a0_db int2_beta int2_gbw_mhz int2_slew_v_per_us
+    let int1_ota_noise_1k_nv = opens[0] * 1e9
+    let int1_cvg_ff = opens[1] * 1e15
+    print int1_ota_noise_1k_nv int1_cvg_ff
   end
 end
 .endc

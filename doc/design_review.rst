@@ -4,7 +4,7 @@ Design review
 The plan of sakmod was reviewed before design work against the specification, with cases worked by hand
 at the worst corner. Each fault found is listed below with the failing case, its severity, the fix taken
 into the design and the bench or test that shows it. R11 to R13 came from a second reading of the plan, and R14 to R19 from the review of the first
-landing, R20 to R23 from the loop runs of this landing.
+landing, R20 to R23 from the loop runs of this landing, R24 from a report on the model's noise.
 Severity is *blocks* (a row cannot be met without the fix) or *risk* (a row can fail at some corner).
 
 .. list-table::
@@ -227,3 +227,8 @@ Severity is *blocks* (a row cannot be met without the fix) or *risk* (a row can 
      - None yet; with the drawn LAT from D2 no output changed at the LAT fall in the 2700 clocks of the
        six whole loop records of the CI run of commit 29d8107.
      - Open in signoff/pending (comparator-precharge-race); doc/notes/comparator-precharge-race.md.
+   * - R24
+     - The model halved OTA1's flicker (held-phase loop-gain ratio), hiding a fast-corner SNDR miss.
+     - blocks sndr_1mhz, sndr_4mhz
+     - Open-loop OTA1 .noise, beta1 from Cvg; OTA1 pair 96u, mirrors l=1.5u.
+     - Row model_flicker_source; doc/notes/model-ota1-flicker.md.

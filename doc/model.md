@@ -26,10 +26,10 @@ modelled, since the first integrator's gain shapes it away.
 
 The flicker part of OTA1's noise is added as low-frequency noise: one tone of random phase on each
 in-band bin, with a 1/f density. Flicker moves slower than the clock, so it acts like an offset of
-OTA1's input. Each clock the top plates of Cs1 and the DAC switch from VCMI to VG and carry that
-offset into Ci1, so it is referred to the input by (Cs1 + sum Cu)/Cs1. The held phase's .noise refers
-it by its noise gain 1/beta1 instead, which is about 2.7 times larger here, so the model takes the
-OTA's own input flicker (the output density times beta1) and applies the switched-capacitor factor.
+OTA1's input. Each clock the top plates of Cs1 and the DAC, with their wiring and switches, swing
+between VCMI and VG and carry that offset into Ci1, so it is referred to the input by Ctp/Cs1, where
+Ctp is the top plate's own capacitance. The model takes OTA1's own input noise at 1 kHz, from a
+.noise with its feedback opened, and multiplies it by Ctp/Cs1.
 
 ## Parameters
 
@@ -38,18 +38,27 @@ simulations of the netlist under test at the run's corner and mismatch sample:
 
 | parameter | from |
 |---|---|
-| Cs1, Ci1, seven Cu, Cs2, Ci2, summer weights w1, w2, g | benches/model_caps.sp: each plate driven at 1 MHz with every other plate held, so wiring and switch overlap count |
+| Cs1, Ci1, seven Cu, Ctp, Cs2, Ci2, summer weights w1, w2, g | benches/model_caps.sp: each plate driven at 1 MHz with every other plate held, so wiring and switch overlap count; Ctp is the current of the driven top plate itself |
 | thresholds with comparator and ladder offsets | benches/model_offsets.sp: the ladder and the seven comparators, each servoed at its own input at 4 MHz, offset against its tap, referred to u through the ladder's gain |
 | non-overlap, P2D delay | fixed at the clock generator's slow-corner figures (3.09 ns, 27.9 ns), the shortest settling of any corner |
-| A1, GBW1, beta1, SR1, A2, GBW2, beta2, SR2 | the stability bench in the held phi2 state, per mode; A2 from the 1 MHz run in both modes |
-| OTA1 white noise a sample, flicker at 1 kHz | .noise of INT1's phi2 network in the stability bench, per mode |
+| A1, SR1, A2, GBW2, beta2, SR2 | the stability bench in the held phi2 state, per mode; A2 from the 1 MHz run in both modes |
+| beta1, Cp1, GBW1 | Cvg, the capacitance on INT1's VG in the held phi2 state with OTA1 biased and its outputs held; Cp1 = Cvg - Ci1 - Cs1 - sum Cu, beta1 = Ci1/Cvg, GBW1 = INT1's loop unity frequency over beta1 |
+| OTA1 white noise a sample | .noise of INT1's phi2 network in the stability bench, per mode |
+| OTA1 flicker at 1 kHz | .noise of OTA1 in the stability bench's phi2 state with VG held on 1 ohm ties, referred to the tie source on VGP, per mode |
 
-The stability bench takes A as the OTA's loaded gain at 1 kHz, beta as the loop gain over the OTA
-gain at a hundredth of the loop's unity frequency, GBW as that unity frequency over beta, and SR as
-the steepest slope of v after a 0.5 V step across the sampling plates, from 1 ns after the step's
-edge. Its .noise run ties VG through 1 GH holds, so the held phase integrates down to 1 kHz. The
-input density is fitted as W^2 + F^2 (1 kHz/f) at 1 kHz and 1 MHz; the white output noise is the
-output density less that flicker part, integrated to 1 GHz.
+The stability bench takes A as the OTA's loaded gain at 1 kHz, beta (for INT2) as the loop gain over
+the OTA gain at a hundredth of the loop's unity frequency, GBW as that unity frequency over beta, and
+SR as the steepest slope of v after a 1 V step across the sampling plates, from 1 ns after the step's
+edge. For INT1 that loop-gain ratio reads about half of Ci1/Cvg (0.15 against 0.29 at fast, 1 MHz),
+so the model takes beta1 from Cvg instead. Its held-phase .noise run ties VG through 1 GH holds, so
+the held phase integrates down to 1 kHz. The input density is fitted as W^2 + F^2 (1 kHz/f) at
+1 kHz and 1 MHz; the white output noise is the output density less that flicker part, integrated to
+1 GHz. The held phase is not used for the flicker: its floating VG nodes integrate their own leakage
+noise, which at 85 C dominates below about 10 kHz.
+
+A transient check of the referral (tt, 4 MHz, extracted INT1, the stability bench's settling run
+with the input pair's gates behind a 10 mV differential source, against a 10 mV input) moved v1 by
+2.08 times as much per clock as the input did; the capacitance deck gives Ctp/Cs1 = 2.09 at fast.
 
 The stability bench settles the integrators open loop. Over the 20 clocks of its 4 MHz run, OTA
 offsets under mismatch can integrate OTA2's outputs to a rail, where its gain reads 4 to 100 instead
@@ -79,6 +88,11 @@ Blackman-Harris window and the input on bin 31. Peak SNDR is the best of the swe
 | v1_peak_*_mv | largest v1 per side over the sweep |
 | int1_noise_*_uv, ktc_*_uv | OTA1 white noise and sqrt(8kT/Cs1) a sample, referred to the input |
 | int1_flicker_*_nv | OTA1 flicker density at 1 kHz, referred to the input |
+| ota1_noise_open_*_nv | OTA1's own input noise at 1 kHz with its feedback opened |
+| ota1_flicker_model_*_nv, flicker_model_over_open | the flicker at OTA1's input that the model takes, and its ratio to the figure above (row model_flicker_source, 0.95 to 1.05) |
+| ota1_flicker_held_*_nv | the same figure as the held phase's .noise gives it, for comparison |
+| flicker_referral_* | Ctp/Cs1 |
+| cp1_*_ff, beta1_*, vg_wiring_ff | Cp1 and beta1 of the model, and the extracted wiring capacitance on VG and TP, mean of the sides |
 | dc_ota_effect_*_pct | largest change of the loop bench's three DC means when the OTA and threshold figures are made ideal |
 | threshold_*_error_mv | threshold error referred to the input |
 

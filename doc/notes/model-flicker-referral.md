@@ -20,3 +20,5 @@ The stability bench prints the flicker density at INT1's plates (int1_flicker_in
 the noise gain, and the model bench refers the OTA's own input flicker (output density times beta1)
 by (Cs1 + sum Cu)/Cs1. The same tt run then gave 80.5 dB at 1 MHz and 80.7 dB at 4 MHz. The white
 part keeps the held-phase estimate.
+
+Later: the factor of beta1 in that fix halved the flicker; see doc/notes/model-ota1-flicker.md.

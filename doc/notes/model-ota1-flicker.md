@@ -1,0 +1,38 @@
+# Model: OTA1 flicker halved by a loop-gain ratio, and too high in OTA1 itself
+
+## Failure
+The model took OTA1's flicker at 1 kHz as the held phase 2 .noise density at INT1's plates times the
+noise gain times int1_beta. At fast in the 1 MHz mode it used 377 nV/sqrt(Hz), where OTA1's own input
+noise at 1 kHz with its feedback opened was 489 nV/sqrt(Hz). With that figure the 1 MHz mode gave
+75.20 dB in fast sample 1 and the 4 MHz mode 75.35 dB, under the 76 dB of sndr_1mhz and sndr_4mhz.
+No bench compared the model's flicker with OTA1's own noise, and none checked Cp1.
+
+## Cause
+- int1_beta is the loop gain over OTA1's gain at a hundredth of the loop's unity frequency. It reads
+  0.15 at fast, 1 MHz, where Ci1 over the capacitance on VG, measured with OTA1 biased, is 0.29. The
+  product halved the flicker, and Cp1 = Ci1/int1_beta - Ci1 - Cs1 - sum Cu came out near 3 pF
+  against 0.44 to 0.52 pF. Why the Tian ratio reads low on INT1 was not found.
+- The held phase floats VG, so it integrates the leakage noise of the VG nodes, which at 85 C
+  dominates its output below about 10 kHz.
+- In OTA1 itself (24u/0.5u pair, 4u/1u mirrors) the input pair gave 42 % of the flicker power at
+  fast, 1 MHz, the diode loads 29 %, the output mirrors 16 % and the output sources 14 %.
+
+## Fix
+- The stability bench runs a .noise with VG held on its ties through 1 ohm, referred to the tie
+  source on VGP (OTA1's own input noise), and drives VG against held outputs at 100 kHz for the
+  capacitance on VG (Cvg). The model takes that noise at 1 kHz as OTA1's flicker, beta1 = Ci1/Cvg,
+  and GBW1 as the loop's unity frequency over beta1, so the settling time constant is unchanged.
+- The referral is Ctp/Cs1, the top plate's own capacitance from the capacitance deck: 2.08 to 2.09,
+  against 2.0 for (Cs1 + sum Cu)/Cs1. A transient at tt, 4 MHz, with the input pair's gates behind a
+  10 mV source in a copy of the extracted netlist, moved v1 2.08 times as far per clock as a 10 mV
+  input (outside CI).
+- Row model_flicker_source holds the model's flicker to the open-loop figure (0.95 to 1.05).
+- OTA1's input pair went from 24u to 96u (48 um2 a side) and its diode loads and mirrors from
+  l=1u to l=1.5u: OTA1's input noise at 1 kHz fell from 487 to 305 nV/sqrt(Hz) at fast, 1 MHz, and
+  from 476 to 254 nV/sqrt(Hz) at fast, 4 MHz. It cost 12 deg of int1_pm_dm at fast, 4 MHz (58.3 deg
+  against 55); DRC and LVS of the redrawn OTA1 pass.
+
+## Attempts on sndr_4mhz
+1. Listed at the landing of commit d373f65: 75.88 dB in fast sample 1, OTA1 unchanged.
+2. This change, OTA1 redrawn (model bench, 10 samples at each corner, `signoff sim signoff/sakmod.toml
+   model --corner tt,slow,fast --samples 10`): RESULTS.
