@@ -56,9 +56,12 @@ the held phase integrates down to 1 kHz. The input density is fitted as W^2 + F^
 1 GHz. The held phase is not used for the flicker: its floating VG nodes integrate their own leakage
 noise, which at 85 C dominates below about 10 kHz.
 
-A transient check of the referral (tt, 4 MHz, extracted INT1, the stability bench's settling run
-with the input pair's gates behind a 10 mV differential source, against a 10 mV input) moved v1 by
-2.08 times as much per clock as the input did; the capacitance deck gives Ctp/Cs1 = 2.09 at fast.
+`tclsh scripts/referral_check.tcl RUN_FOLDER` checks the referral against a transient: it reruns
+the settling transient of a stability run on the extracted INT1 with a 10 mV differential source in
+series with OTA1's input gates, and with 10 mV more input, and prints the ratio of the two steps of
+v1 in a clock. On the stability run `signoff sim signoff/sakmod.toml stability --corner tt --at
+fast=1` of commit 1233b73 it printed referral_transient = 2.077; the model bench's Ctp/Cs1 at tt is
+2.082 to 2.084 (outside CI).
 
 The stability bench settles the integrators open loop. Over the 20 clocks of its 4 MHz run, OTA
 offsets under mismatch can integrate OTA2's outputs to a rail, where its gain reads 4 to 100 instead

@@ -23,9 +23,9 @@ No bench compared the model's flicker with OTA1's own noise, and none checked Cp
   capacitance on VG (Cvg). The model takes that noise at 1 kHz as OTA1's flicker, beta1 = Ci1/Cvg,
   and GBW1 as the loop's unity frequency over beta1, so the settling time constant is unchanged.
 - The referral is Ctp/Cs1, the top plate's own capacitance from the capacitance deck: 2.08 to 2.09,
-  against 2.0 for (Cs1 + sum Cu)/Cs1. A transient at tt, 4 MHz, with the input pair's gates behind a
-  10 mV source in a copy of the extracted netlist, moved v1 2.08 times as far per clock as a 10 mV
-  input (outside CI).
+  against 2.0 for (Cs1 + sum Cu)/Cs1. scripts/referral_check.tcl, a transient at tt, 4 MHz, with the
+  input pair's gates behind a 10 mV source in a copy of the extracted netlist, moved v1 2.077 times
+  as far per clock as a 10 mV input (outside CI).
 - Row model_flicker_source holds the model's flicker to the open-loop figure (0.95 to 1.05).
 - OTA1's input pair went from 24u to 96u (48 um2 a side) and its diode loads and mirrors from
   l=1u to l=1.5u: OTA1's input noise at 1 kHz fell from 487 to 305 nV/sqrt(Hz) at fast, 1 MHz, and
@@ -35,4 +35,5 @@ No bench compared the model's flicker with OTA1's own noise, and none checked Cp
 ## Attempts on sndr_4mhz
 1. Listed at the landing of commit d373f65: 75.88 dB in fast sample 1, OTA1 unchanged.
 2. This change, OTA1 redrawn (model bench, 10 samples at each corner, `signoff sim signoff/sakmod.toml
-   model --corner tt,slow,fast --samples 10`): RESULTS.
+   model --corner tt,slow,fast --samples 10` on commit 1233b73): 78.23 dB at worst (fast sample 9),
+   79.10 dB at tt and 79.90 dB at slow; sndr_1mhz 77.51 dB at worst (fast sample 9). Met.
