@@ -173,7 +173,7 @@ CI (`.ci/run`) installs the Debian packages it uses and runs `make check` with a
 | model/ | sakmod_model.sv, the real-number model of the loop around the logic (doc/model.md) |
 | flow/ | the stock-flow script, its configuration and constraints for sakmod_logic (doc/logic.md) |
 | benches/ | ngspice decks, the stability bench's command (stability.tcl), the model bench (model.tcl with its decks model_caps.sp and model_offsets.sp), the step windows that the loop and wake decks include (step_windows.inc) and the DWA testbench (dwa.tcl) |
-| scripts/ | loop decoder (loop_decode.tcl), the loop bench's measurement (loop_post.tcl), the SNDR measurement (sndr.tcl), a bench run at a crossing (crossing.tcl), the datasheet plots (plots.tcl) and the layout picture (layout_png.py) |
+| scripts/ | loop decoder (loop_decode.tcl), the loop bench's measurement (loop_post.tcl), the SNDR measurement (sndr.tcl), a bench run at a crossing (crossing.tcl), the transient check of OTA1's offset referral (referral_check.tcl, doc/model.md), the datasheet plots (plots.tcl) and the layout picture (layout_png.py) |
 | tests/ | tcltest tests of the decoder and the SNDR measurement (cases/ holds their inputs and its generator) and the planted faults (faults/) |
 | signoff/ | sign-off configurations (sakmod.toml for the whole circuit, sakmod_int1.toml for the drawn first integrator), the locked limits and the pending list |
 | doc/ | the datasheet (datasheet.md) with its plots, block guides, the model (model.md), the review table (design_review.rst), the runs at the crossings of the ranges (crossings.md) and notes on design failures (notes/) |

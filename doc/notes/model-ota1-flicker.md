@@ -26,7 +26,12 @@ No bench compared the model's flicker with OTA1's own noise, and none checked Cp
   against 2.0 for (Cs1 + sum Cu)/Cs1. scripts/referral_check.tcl, a transient at tt, 4 MHz, with the
   input pair's gates behind a 10 mV source in a copy of the extracted netlist, moved v1 2.077 times
   as far per clock as a 10 mV input (outside CI).
-- Row model_flicker_source holds the model's flicker to the open-loop figure (0.95 to 1.05).
+- Row model_flicker_source holds the model's flicker to the open-loop figure (0.95 to 1.05). With
+  the former OTA1 and the held-phase formula it read 0.776 (1 MHz) and 0.900 (4 MHz) at fast
+  without mismatch (`signoff sim signoff/sakmod.toml model --corner fast --samples 0` on a copy of
+  commit 582ca15 with this change's benches, outside CI).
+- The report's transient referral of 2.36 was not reproduced: scripts/referral_check.tcl gives
+  2.077 at tt, 4 MHz.
 - OTA1's input pair went from 24u to 96u (48 um2 a side) and its diode loads and mirrors from
   l=1u to l=1.5u: OTA1's input noise at 1 kHz fell from 487 to 305 nV/sqrt(Hz) at fast, 1 MHz, and
   from 476 to 254 nV/sqrt(Hz) at fast, 4 MHz. It cost 12 deg of int1_pm_dm at fast, 4 MHz (58.3 deg
