@@ -3,15 +3,17 @@
 ## Failure
 The model took OTA1's flicker at 1 kHz as the held phase 2 .noise density at INT1's plates times the
 noise gain times int1_beta. At fast in the 1 MHz mode it used 377 nV/sqrt(Hz), where OTA1's own input
-noise at 1 kHz with its feedback opened was 489 nV/sqrt(Hz). With that figure the 1 MHz mode gave
-75.20 dB in fast sample 1 and the 4 MHz mode 75.35 dB, under the 76 dB of sndr_1mhz and sndr_4mhz.
+noise at 1 kHz with its feedback opened is 485 nV/sqrt(Hz) (this change's bench, no mismatch). The
+report that found it gave 75.20 dB (1 MHz) and 75.35 dB (4 MHz) in fast sample 1 with the open-loop
+figure, under the 76 dB of sndr_1mhz and sndr_4mhz.
 No bench compared the model's flicker with OTA1's own noise, and none checked Cp1.
 
 ## Cause
 - int1_beta is the loop gain over OTA1's gain at a hundredth of the loop's unity frequency. It reads
   0.15 at fast, 1 MHz, where Ci1 over the capacitance on VG, measured with OTA1 biased, is 0.29. The
-  product halved the flicker, and Cp1 = Ci1/int1_beta - Ci1 - Cs1 - sum Cu came out near 3 pF
-  against 0.44 to 0.52 pF. Why the Tian ratio reads low on INT1 was not found.
+  product halved the flicker, and Cp1 = Ci1/int1_beta - Ci1 - Cs1 - sum Cu came out near 3 pF,
+  where Cvg gives 0.25 to 0.27 pF with the former OTA1. Why the Tian ratio reads low on INT1 was
+  not found.
 - The held phase floats VG, so it integrates the leakage noise of the VG nodes, which at 85 C
   dominates its output below about 10 kHz.
 - In OTA1 itself (24u/0.5u pair, 4u/1u mirrors) the input pair gave 42 % of the flicker power at
