@@ -20,7 +20,7 @@ are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 
 | signal band at OSR 64 | 7.8 kHz | 31.25 kHz |
 | power at tt | 38.1 uW | 135.3 uW |
 | wake-up, PD release to the first conversion clock | 8.26 us at most | 6.57 us at most |
-| peak SNDR, worst corner and mismatch sample (model) | 77.51 dB (fast) | 78.23 dB (fast) |
+| peak SNDR, worst corner and mismatch sample (model) | 76.66 dB (fast) | 75.88 dB (fast), under the 76 dB limit in 1 of 30 samples |
 
 Change FAST only while PD is high. The wake count and the bias both follow FAST, and a change while
 the modulator converts is not handled.
@@ -65,34 +65,31 @@ fast=0`, extracted INT1): the supply current, HOLD and the integrator reset afte
 
 The model (doc/model.md) takes its parameters at each corner and mismatch sample from short
 transistor simulations of the blocks: the capacitors of the extracted first integrator and the
-schematic summer and second integrator, the comparator offsets, the OTA gain, bandwidth, slew rate
-and .noise, OTA1's own input noise with its feedback opened and the capacitance on INT1's summing
-node. Peak SNDR is the best of an amplitude sweep from -12 to -1 dBFS, from 16384 codes at OSR 64.
-The white noise of the clocked circuit is an estimate from .noise of the held phase.
+schematic summer and second integrator, the comparator offsets, and the OTA gain, bandwidth, slew
+rate and .noise. Peak SNDR is the best of an amplitude sweep from -12 to -1 dBFS, from 16384 codes
+at OSR 64. The noise of the clocked circuit is an estimate from .noise of the held phase.
 
-Peak SNDR and in-band SFDR over 10 mismatch samples at each corner, from `signoff sim
-signoff/sakmod.toml model --corner tt,slow,fast --samples 10` on commit 1233b73 (model, extracted
-INT1 capacitors and OTA1, schematic blocks otherwise):
+Peak SNDR and in-band SFDR over 10 mismatch samples at each corner, from the `model` bench in the
+CI run of d373f65 (model, extracted INT1 capacitors, schematic blocks otherwise):
 
 | corner | peak SNDR, 1 MHz | peak SNDR, 4 MHz | in-band SFDR, 1 MHz | in-band SFDR, 4 MHz |
 |---|---|---|---|---|
-| tt | 78.00 to 81.17 dB | 79.10 to 81.72 dB | 81.4 to 88.1 dB | 83.0 to 89.7 dB |
-| slow | 78.71 to 82.34 dB | 79.90 to 82.84 dB | 81.8 to 90.3 dB | 83.6 to 90.3 dB |
-| fast | 77.51 to 81.03 dB | 78.23 to 81.39 dB | 81.1 to 87.8 dB | 82.5 to 88.9 dB |
+| tt | 78.66 to 81.82 dB | 78.72 to 81.32 dB | 82.0 to 88.9 dB | 82.4 to 89.3 dB |
+| slow | 78.57 to 81.66 dB | 79.94 to 82.32 dB | 82.4 to 89.6 dB | 83.2 to 91.4 dB |
+| fast | 76.66 to 80.01 dB | 75.88 to 79.94 dB | 79.6 to 86.7 dB | 78.7 to 87.4 dB |
 
-The peak lies at -1 to -1.5 dBFS, so noise sets it. The noise referred to the input, from the same
-runs, 1 MHz / 4 MHz mode:
+The peak lies at -1 to -1.5 dBFS, so noise sets it. The noise a sample referred to the input, from
+the same runs:
 
-| corner | OTA1 white noise a sample | sqrt(8kT/Cs1) | OTA1 input noise at 1 kHz, open loop | OTA1 flicker at 1 kHz, referred to the input |
-|---|---|---|---|---|
-| tt | 337 to 343 / 327 to 330 uV | 176 uV | 297 to 307 / 243 to 248 nV/sqrt(Hz) | 618 to 640 / 506 to 516 nV/sqrt(Hz) |
-| slow | 281 to 291 / 269 to 272 uV | 148 uV | 288 to 308 / 227 to 235 nV/sqrt(Hz) | 597 to 639 / 470 to 488 nV/sqrt(Hz) |
-| fast | 377 to 382 / 353 to 356 uV | 202 uV | 302 to 310 / 253 to 256 nV/sqrt(Hz) | 631 to 648 / 530 to 536 nV/sqrt(Hz) |
+| corner | OTA1 white noise | sqrt(8kT/Cs1) | OTA1 flicker at 1 kHz, 1 MHz / 4 MHz mode |
+|---|---|---|---|
+| tt | 352 to 362 uV | 176 uV | 517 to 566 / 516 to 540 nV/sqrt(Hz) |
+| slow | 292 to 303 uV | 148 uV | 491 to 554 / 456 to 496 nV/sqrt(Hz) |
+| fast | 391 to 405 uV | 202 uV | 716 to 767 / 841 to 874 nV/sqrt(Hz) |
 
-The top plates carry OTA1's flicker into the integrator each clock, which refers it to the input by
-2.08 to 2.09 (the top plate's own capacitance over Cs1). OTA1's flicker is the largest single term.
-The in-band SFDR reads the largest bin other than the signal, which at these levels is often a
-low-frequency flicker bin rather than a harmonic.
+OTA1's flicker is the largest single term. In the worst sample (fast, 4 MHz) the model gives 82.3 dB
+with the flicker left out. The in-band SFDR reads the largest bin other than the signal, which at
+these levels is often a low-frequency flicker bin rather than a harmonic.
 
 ![Output spectrum](sakmod_spectrum.png)
 
@@ -127,12 +124,11 @@ model, no mismatch).
 | power_4mhz | 220 uW | 135.3 uW | `power`, tt, CI run of d373f65 | extracted INT1 |
 | power_1mhz | 80 uW | 38.1 uW | same | extracted INT1 |
 | powerdown_current | 2 uA | 1.17 uA | `powerdown`, fast, CI run of d373f65 | extracted INT1 |
-| sndr_1mhz | 76 dB | 77.51 dB (fast sample 9) | `model`, every corner, 10 samples, `signoff sim` on commit 1233b73 | model |
-| sndr_4mhz | 76 dB | 78.23 dB (fast sample 9) | same | model |
-| model_flicker_source | 0.95 to 1.05 | 1.0000 | same | model against OTA1's open-loop .noise |
+| sndr_1mhz | 76 dB | 76.66 dB (fast sample 1) | `model`, every corner, 10 samples, CI run of d373f65 | model |
+| sndr_4mhz | 76 dB | 75.88 dB (fast sample 1), missed, listed in signoff/pending | same | model |
 | model_agreement | 0.5 % FS | 0.0412 % FS (0.0275 to 0.0412) | `loop`, every corner and mode, CI run of d373f65 | model against extracted INT1 |
-| sndr_stretch_1mhz, sndr_stretch_4mhz | 80 dB, stretch | 77.51 and 78.23 dB | `model`, as above | model |
-| sfdr_stretch_1mhz, sfdr_stretch_4mhz | 88 dB, stretch | 81.1 and 82.5 dB | same | model |
+| sndr_stretch_1mhz, sndr_stretch_4mhz | 80 dB, stretch | 76.66 and 75.88 dB | `model`, as above | model |
+| sfdr_stretch_1mhz, sfdr_stretch_4mhz | 88 dB, stretch | 79.6 and 78.7 dB | same | model |
 | dwa_equation | 0 | 0 mismatches | `dwa`, CI run of d373f65 | logic |
 | dwa_shaping | 1.0 element | 0.857 | same | logic |
 | logic_reset | 0 | 0 unknown outputs | same | logic |

@@ -34,13 +34,17 @@ No bench compared the model's flicker with OTA1's own noise, and none checked Cp
   commit 582ca15 with this change's benches, outside CI).
 - The report's transient referral of 2.36 was not reproduced: scripts/referral_check.tcl gives
   2.077 at tt, 4 MHz.
-- OTA1's input pair went from 24u to 96u (48 um2 a side) and its diode loads and mirrors from
-  l=1u to l=1.5u: OTA1's input noise at 1 kHz fell from 487 to 305 nV/sqrt(Hz) at fast, 1 MHz, and
-  from 476 to 254 nV/sqrt(Hz) at fast, 4 MHz. It cost 12 deg of int1_pm_dm at fast, 4 MHz (58.3 deg
-  against 55); DRC and LVS of the redrawn OTA1 pass.
 
-## Attempts on sndr_4mhz
-1. Listed at the landing of commit d373f65: 75.88 dB in fast sample 1, OTA1 unchanged.
-2. This change, OTA1 redrawn (model bench, 10 samples at each corner, `signoff sim signoff/sakmod.toml
-   model --corner tt,slow,fast --samples 10` on commit 1233b73): 78.23 dB at worst (fast sample 9),
-   79.10 dB at tt and 79.90 dB at slow; sndr_1mhz 77.51 dB at worst (fast sample 9). Met.
+## Attempts on sndr_1mhz and sndr_4mhz
+1. Listed at the landing of commit d373f65: sndr_4mhz 75.88 dB in fast sample 1, OTA1 unchanged
+   (with the halved flicker).
+2. Commit 1233b73, taken out again: OTA1's input pair from 24u to 96u (48 um2 a side), its diode
+   loads and mirrors from l=1u to l=1.5u, TAIL on the pair's outer bars. OTA1's input noise at 1 kHz
+   fell from 487 to 305 nV/sqrt(Hz) at fast, 1 MHz (input pair 42 % of the power before), and the
+   model met both rows: 77.51 dB (1 MHz) and 78.23 dB (4 MHz) at worst, fast sample 9, over 10
+   samples a corner (`signoff sim signoff/sakmod.toml model --corner tt,slow,fast --samples 10`).
+   DRC and LVS passed and int1_pm_dm fell from 70.1 to 58.3 deg at fast, 4 MHz. But in the
+   .ci/run of that commit the six loop runs were still running after 120 minutes (85 minutes
+   before), so .ci/run would run past the 120 minutes of CI; the run was stopped there. A loop deck
+   cut to the wake and four clocks at tt, 4 MHz took the same time with either OTA1 (289 and
+   293 s), so the cost lies in the converting clocks; its cause was not found.
