@@ -28,7 +28,8 @@ stability) simulates the flat extraction of sakmod_int1 (C only) with the other 
 schematics; those figures are marked extracted. Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V,
 -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives); modes are 1 MHz (FAST low) and
 4 MHz (FAST high). signoff/sakmod_int1.toml ended SIGNOFF PASS and signoff/sakmod.toml SIGNOFF OPEN,
-with sndr_4mhz its only open row.
+with sndr_4mhz its only open row. The model rows below come instead from a later run of the mended
+model (OTA1's flicker from its open-loop .noise), in which both modes miss 76 dB at fast.
 
 | row | limit | result | where | netlist | status |
 |---|---|---|---|---|---|
@@ -45,8 +46,8 @@ with sndr_4mhz its only open row.
 | power_1mhz | 80 uW | 38.1 uW, logic as standard cells | tt | extracted INT1 | met |
 | powerdown_current | 2 uA | 1.17 uA at fast, 0.032 uA at tt, 0.0039 uA at slow | all | extracted INT1 | met |
 | dwa_equation, dwa_shaping, logic_reset | 0, 1.0 element, 0 | 0 mismatches, usage integral 0.857, 0 unknown outputs | logic bench | logic | met |
-| sndr_1mhz | 76 dB | 76.66 dB (fast, sample 1), 78.57 dB at slow, 78.66 dB at tt | all, 10 samples each | model | met |
-| sndr_4mhz | 76 dB | 75.88 dB (fast, sample 1); 79.94 dB at slow, 78.72 dB at tt | all, 10 samples each | model | missed in 1 of 30 samples (signoff/pending) |
+| sndr_1mhz | 76 dB | 74.95 dB (fast, sample 1), 77.32 dB in sample 2 | fast, samples 1 and 2, `signoff sim` on commit 6054908 | model | missed (signoff/pending) |
+| sndr_4mhz | 76 dB | 75.07 dB (fast, sample 1), 77.65 dB in sample 2 | same | model | missed (signoff/pending) |
 | model_agreement | 0.5 % FS | 0.0412 % FS (0.0275 to 0.0412 over the six runs) | all, both modes | model against extracted INT1 | met |
 | flow_violations, slack_slow, slack_fast | 0, 0 ns, 0 ns | 0 violations, 0.364 ns, 0.124 ns | slow and fast Liberty, 5 % derate | stock flow | met |
 
@@ -68,9 +69,10 @@ signoff/pending). The v1 peaks still exceed the 200 mV that the plan review set 
 excursion (R2 in doc/design_review.rst). The INT1 fit takes each settled clock's step of v1 against
 b (x - y) + a v1 + c; b and a are the integrator's gain and leak.
 
-The model rows run 10 mismatch samples at each corner (doc/datasheet.md gives the spread and the
-noise). At fast, 4 MHz, one sample misses 76 dB by 0.12 dB, set by OTA1's in-band flicker
-(doc/notes/model-flicker-referral.md). The planted fault summer_v1_branch (v1 weighed by one unit
+The model rows run 10 mismatch samples at each corner. The model of the CI run of d373f65 took
+about half of OTA1's flicker; with OTA1's own open-loop input noise (485 nV/sqrt(Hz) at 1 kHz at
+fast) both modes miss 76 dB in fast sample 1, set by OTA1's in-band flicker
+(doc/notes/model-ota1-flicker.md, signoff/pending). The planted fault summer_v1_branch (v1 weighed by one unit
 in the summer, v2 by two) brings the model to 42.6 to 57.3 dB at tt, and the fault check passed in
 the same CI run.
 

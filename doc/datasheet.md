@@ -20,7 +20,7 @@ are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 
 | signal band at OSR 64 | 7.8 kHz | 31.25 kHz |
 | power at tt | 38.1 uW | 135.3 uW |
 | wake-up, PD release to the first conversion clock | 8.26 us at most | 6.57 us at most |
-| peak SNDR, worst corner and mismatch sample (model) | 76.66 dB (fast) | 75.88 dB (fast), under the 76 dB limit in 1 of 30 samples |
+| peak SNDR, worst corner and mismatch sample (model) | 74.95 dB (fast sample 1), under the 76 dB limit | 75.07 dB (fast sample 1), under the 76 dB limit |
 
 Change FAST only while PD is high. The wake count and the bias both follow FAST, and a change while
 the modulator converts is not handled.
@@ -68,6 +68,17 @@ transistor simulations of the blocks: the capacitors of the extracted first inte
 schematic summer and second integrator, the comparator offsets, and the OTA gain, bandwidth, slew
 rate and .noise. Peak SNDR is the best of an amplitude sweep from -12 to -1 dBFS, from 16384 codes
 at OSR 64. The noise of the clocked circuit is an estimate from .noise of the held phase.
+
+The model now takes OTA1's flicker from OTA1's own input noise with its feedback opened, referred by
+the top plate's own capacitance over Cs1 (2.08 to 2.09), and beta1 from the capacitance on INT1's
+summing node (doc/model.md). At fast it gives 74.95 and 77.32 dB at 1 MHz and 75.07 and 77.65 dB at
+4 MHz in mismatch samples 1 and 2 (`signoff sim signoff/sakmod.toml model --corner fast --samples 2`
+on commit 6054908), under the 76 dB limit in sample 1 (signoff/pending). OTA1's input noise at 1 kHz
+there is 485 nV/sqrt(Hz) (1 MHz) and 477 nV/sqrt(Hz) (4 MHz).
+
+The tables below come from the CI run of d373f65, whose model took about half of OTA1's flicker
+(doc/notes/model-ota1-flicker.md), so they overstate SNDR; the 10-sample runs at each corner have not
+been repeated with the mended model.
 
 Peak SNDR and in-band SFDR over 10 mismatch samples at each corner, from the `model` bench in the
 CI run of d373f65 (model, extracted INT1 capacitors, schematic blocks otherwise):
@@ -124,11 +135,12 @@ model, no mismatch).
 | power_4mhz | 220 uW | 135.3 uW | `power`, tt, CI run of d373f65 | extracted INT1 |
 | power_1mhz | 80 uW | 38.1 uW | same | extracted INT1 |
 | powerdown_current | 2 uA | 1.17 uA | `powerdown`, fast, CI run of d373f65 | extracted INT1 |
-| sndr_1mhz | 76 dB | 76.66 dB (fast sample 1) | `model`, every corner, 10 samples, CI run of d373f65 | model |
-| sndr_4mhz | 76 dB | 75.88 dB (fast sample 1), missed, listed in signoff/pending | same | model |
+| sndr_1mhz | 76 dB | 74.95 dB (fast sample 1), missed, listed in signoff/pending | `model`, fast, samples 1 and 2, `signoff sim` on commit 6054908 | model |
+| sndr_4mhz | 76 dB | 75.07 dB (fast sample 1), missed, listed in signoff/pending | same | model |
+| model_flicker_source | 0.95 to 1.05 | 1 | same | model against OTA1's open-loop .noise |
 | model_agreement | 0.5 % FS | 0.0412 % FS (0.0275 to 0.0412) | `loop`, every corner and mode, CI run of d373f65 | model against extracted INT1 |
-| sndr_stretch_1mhz, sndr_stretch_4mhz | 80 dB, stretch | 76.66 and 75.88 dB | `model`, as above | model |
-| sfdr_stretch_1mhz, sfdr_stretch_4mhz | 88 dB, stretch | 79.6 and 78.7 dB | same | model |
+| sndr_stretch_1mhz, sndr_stretch_4mhz | 80 dB, stretch | 74.95 and 75.07 dB | `model`, as above | model |
+| sfdr_stretch_1mhz, sfdr_stretch_4mhz | 88 dB, stretch | 77.5 and 77.7 dB | same | model |
 | dwa_equation | 0 | 0 mismatches | `dwa`, CI run of d373f65 | logic |
 | dwa_shaping | 1.0 element | 0.857 | same | logic |
 | logic_reset | 0 | 0 unknown outputs | same | logic |

@@ -26,14 +26,14 @@ No bench compared the model's flicker with OTA1's own noise, and none checked Cp
   and GBW1 as the loop's unity frequency over beta1, so the settling time constant is unchanged.
 - The referral is Ctp/Cs1, the top plate's own capacitance from the capacitance deck: 2.08 to 2.09,
   against 2.0 for (Cs1 + sum Cu)/Cs1. scripts/referral_check.tcl, a transient at tt, 4 MHz, with the
-  input pair's gates behind a 10 mV source in a copy of the extracted netlist, moved v1 2.077 times
+  input pair's gates behind a 10 mV source in a copy of the extracted netlist, moved v1 2.075 times
   as far per clock as a 10 mV input (outside CI).
 - Row model_flicker_source holds the model's flicker to the open-loop figure (0.95 to 1.05). With
   the former OTA1 and the held-phase formula it read 0.776 (1 MHz) and 0.900 (4 MHz) at fast
   without mismatch (`signoff sim signoff/sakmod.toml model --corner fast --samples 0` on a copy of
   commit 582ca15 with this change's benches, outside CI).
 - The report's transient referral of 2.36 was not reproduced: scripts/referral_check.tcl gives
-  2.077 at tt, 4 MHz.
+  2.075 at tt, 4 MHz.
 
 ## Attempts on sndr_1mhz and sndr_4mhz
 1. Listed at the landing of commit d373f65: sndr_4mhz 75.88 dB in fast sample 1, OTA1 unchanged
@@ -47,4 +47,11 @@ No bench compared the model's flicker with OTA1's own noise, and none checked Cp
    .ci/run of that commit the six loop runs were still running after 120 minutes (85 minutes
    before), so .ci/run would run past the 120 minutes of CI; the run was stopped there. A loop deck
    cut to the wake and four clocks at tt, 4 MHz took the same time with either OTA1 (289 and
-   293 s), so the cost lies in the converting clocks; its cause was not found.
+   293 s). In the next .ci/run, with the former OTA1 (commit 6054908), every bench ran 1.5 to 2
+   times as long as in that of d373f65 (power 1414 and 2085 s against 925 and 1263 s, wake at tt,
+   4 MHz 1049 against 546 s, stability 122 to 174 against 61 to 81 s), so the machine's load may
+   explain the slow loop runs as well; the resize's own cost is not known, and a loop run of each
+   OTA1 side by side on the same machine has to decide it.
+Standing now, not an attempt: with the mended model and the former OTA1, fast sample 1 gives 74.95 dB (1 MHz)
+   and 75.07 dB (4 MHz), sample 2 77.32 and 77.65 dB (`signoff sim signoff/sakmod.toml model
+   --corner fast --samples 2` on commit 6054908).
