@@ -230,5 +230,5 @@ Severity is *blocks* (a row cannot be met without the fix) or *risk* (a row can 
    * - R24
      - The model halved OTA1's flicker (held-phase loop-gain ratio), hiding a fast-corner SNDR miss.
      - blocks sndr_1mhz, sndr_4mhz
-     - Open-loop OTA1 .noise, beta1 from Cvg; OTA1's resize taken out (loop runtime).
-     - Row model_flicker_source; SNDR misses in signoff/pending.
+     - Open-loop OTA1 .noise, beta1 from Cvg; OTA1 pair 96u, mirrors l=1.5u.
+     - Row model_flicker_source; doc/notes/model-ota1-flicker.md.

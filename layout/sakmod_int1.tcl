@@ -345,18 +345,18 @@ proc draw_sakmod_ota1 {} {
     # device rows above the axis: upper name, lower name, type, w, l, fingers, gates, bars, option
     set rowA {
         {MDA1 MDA2 p 6 0.5 2 TAIL {TAIL TAIL TAIL} tie}
-        {M1A M2B p 6 0.5 2 INP {DA TAIL DA} {}}
-        {M2A M1B p 6 0.5 2 INN {DB TAIL DB} {}}
+        {M1A M2B p 6 0.5 8 INP {TAIL DA TAIL DA TAIL DA TAIL DA TAIL} {}}
+        {M2A M1B p 6 0.5 8 INN {TAIL DB TAIL DB TAIL DB TAIL DB TAIL} {}}
         {MDA3 MDA4 p 6 0.5 2 TAIL {TAIL TAIL TAIL} tie}
         {gap 3.0}
         {MTA MTB p 5 1 3 VBP {TAIL VDD TAIL VDD} {}}
     }
     set rowB {
-        {MDB1 MDB2 n 4 1 1 VSS {VSS VSS} tie}
-        {M6A M5B n 4 1 1 DB {XN VSS} {}}
-        {M4 M3 n 4 1 1 DB {DB VSS} {}}
-        {M5A M6B n 4 1 1 DA {XP VSS} {}}
-        {MDB3 MDB4 n 4 1 1 VSS {VSS VSS} tie}
+        {MDB1 MDB2 n 4 1.5 1 VSS {VSS VSS} tie}
+        {M6A M5B n 4 1.5 1 DB {XN VSS} {}}
+        {M4 M3 n 4 1.5 1 DB {DB VSS} {}}
+        {M5A M6B n 4 1.5 1 DA {XP VSS} {}}
+        {MDB3 MDB4 n 4 1.5 1 VSS {VSS VSS} tie}
         {gap 1.0}
         {M6C M5C n 4 0.5 2 VCN {OUTN XN OUTN} {}}
         {MKB MKA n 0.5 0.13 1 PD {DB VSS} {}}
@@ -384,7 +384,7 @@ proc draw_sakmod_ota1 {} {
     set caps {{CSAN CSAP GAN OAN 6.5} {CSBN CSBP GBN OBN 18.0} {CCN CCP CMG OUTN 29.5}}
 
     # The input pair sits in its own well on TAIL, because its bulk is TAIL in the schematic
-    set wellsA [list [list TAIL [expr {$xl + 1.2}] 16.5] [list VDD 18.5 [expr {$xr - 1.2}]]]
+    set wellsA [list [list TAIL [expr {$xl + 1.2}] 27.0] [list VDD 29.0 [expr {$xr - 1.2}]]]
     set wellsB [list [list VSS [expr {$xl - 0.3}] [expr {$xr + 0.3}]]]
     set wellsC [list [list VDD [expr {$xl + 1.2}] [expr {$xr - 1.2}]]]
 

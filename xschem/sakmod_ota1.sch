@@ -10,11 +10,13 @@ T {tail: six bias units
 T {input pair in weak inversion
 for a low VSG near VCMI, body
 on TAIL for headroom at the
-slow corner} -100 -250 0 0 0.25 0.25 {}
+slow corner; 48 um2 a side
+sets OTA1's flicker} -100 -250 0 0 0.25 0.25 {}
 T {diode loads, one mirror
 unit each. VGS under
 0.45 V keeps the input
-pair saturated} -100 -60 0 0 0.25 0.25 {}
+pair saturated; l=1.5u
+lowers their flicker} -100 -60 0 0 0.25 0.25 {}
 T {output mirrors 1:2, two unit
 instances per side (INP side
 drives OUTP)} -800 -40 0 0 0.25 0.25 {}
@@ -267,14 +269,14 @@ C {ipin.sym} -1000 410 0 0 {name=p11 lab=PD}
 C {iopin.sym} -980 -520 0 1 {name=p12 lab=VDD}
 C {iopin.sym} -980 200 0 1 {name=p13 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} -20 -440 0 0 {name=MT l=1u w=5u ng=1 m=6 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} -200 -300 0 0 {name=M1 l=0.5u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -300 0 1 {name=M2 l=0.5u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 100 0 0 {name=M3 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 100 0 1 {name=M4 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -340 100 0 1 {name=M5A l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -500 100 0 1 {name=M5B l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 340 100 0 0 {name=M6A l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 100 0 0 {name=M6B l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 -300 0 0 {name=M1 l=0.5u w=96u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -300 0 1 {name=M2 l=0.5u w=96u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 100 0 0 {name=M3 l=1.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 100 0 1 {name=M4 l=1.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -340 100 0 1 {name=M5A l=1.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -500 100 0 1 {name=M5B l=1.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 100 0 0 {name=M6A l=1.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 100 0 0 {name=M6B l=1.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -440 -60 0 0 {name=M5C l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 440 -60 0 1 {name=M6C l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -920 -440 0 0 {name=MBP l=1u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}

@@ -28,8 +28,10 @@ stability) simulates the flat extraction of sakmod_int1 (C only) with the other 
 schematics; those figures are marked extracted. Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V,
 -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives); modes are 1 MHz (FAST low) and
 4 MHz (FAST high). signoff/sakmod_int1.toml ended SIGNOFF PASS and signoff/sakmod.toml SIGNOFF OPEN,
-with sndr_4mhz its only open row. The model rows below come instead from a later run of the mended
-model (OTA1's flicker from its open-loop .noise), in which both modes miss 76 dB at fast.
+with sndr_4mhz its only open row. OTA1 has since got a 96u input pair and l=1.5u mirrors for its
+flicker (doc/ota.md), and the model takes OTA1's open-loop noise (doc/model.md). The rows int1_pm_*,
+sndr_* and the OTA1 gain below come from runs of that circuit, named there; the other transistor
+figures were made with the former OTA1 and have not been rerun in a finished .ci/run.
 
 | row | limit | result | where | netlist | status |
 |---|---|---|---|---|---|
@@ -37,8 +39,8 @@ model (OTA1's flicker from its open-loop .noise), in which both modes miss 76 dB
 | mean_code, every corner | 0.5 % FS | 0.3695 % FS (fast, both modes); from 0.3008 % (slow, 4 MHz) | all, both modes | extracted INT1 | met, margin lost (signoff/pending) |
 | wake_time | 10 us | 8.259 us (slow, 1 MHz); 6.568 to 6.572 us at 4 MHz | all, both modes | extracted INT1 | met |
 | bias_startup, ramp over release | 0.98 to 1.02 | 1.000 | all, both modes | schematic | met |
-| int1_pm_dm | 55 deg | 70.1 deg (fast, 4 MHz) | all, both modes, lower of phi1 and phi2 | extracted | met |
-| int1_pm_cm | 55 deg | 88.6 deg (slow, 4 MHz) | all, both modes | extracted | met |
+| int1_pm_dm | 55 deg | 58.3 deg (fast, 4 MHz), `signoff run signoff/sakmod_int1.toml` of commit 1233b73 | all, both modes, lower of phi1 and phi2 | extracted | met |
+| int1_pm_cm | 55 deg | 89.3 deg (slow, 4 MHz), same run | all, both modes | extracted | met |
 | int2_pm_dm | 55 deg | 75.9 deg (fast, 4 MHz) | all, both modes | schematic INT2, extracted INT1 | met |
 | int2_pm_cm | 55 deg | 81.9 deg (slow, 4 MHz) | all, both modes | schematic INT2, extracted INT1 | met |
 | comparator_offset, 3 sigma about the mean | 40 mV | -15.1 mV (from -15.1 to 14.4 mV) | tt, 30 mismatch samples | schematic | met |
@@ -46,8 +48,8 @@ model (OTA1's flicker from its open-loop .noise), in which both modes miss 76 dB
 | power_1mhz | 80 uW | 38.1 uW, logic as standard cells | tt | extracted INT1 | met |
 | powerdown_current | 2 uA | 1.17 uA at fast, 0.032 uA at tt, 0.0039 uA at slow | all | extracted INT1 | met |
 | dwa_equation, dwa_shaping, logic_reset | 0, 1.0 element, 0 | 0 mismatches, usage integral 0.857, 0 unknown outputs | logic bench | logic | met |
-| sndr_1mhz | 76 dB | 74.95 dB (fast, sample 1), 77.32 dB in sample 2 | fast, samples 1 and 2, `signoff sim` on commit 6054908 | model | missed (signoff/pending) |
-| sndr_4mhz | 76 dB | 75.07 dB (fast, sample 1), 77.65 dB in sample 2 | same | model | missed (signoff/pending) |
+| sndr_1mhz | 76 dB | 77.51 dB (fast, sample 9), 78.71 dB at slow, 78.00 dB at tt; `signoff sim signoff/sakmod.toml model --corner tt,slow,fast --samples 10` on commit 1233b73 | all, 10 samples each | model | met |
+| sndr_4mhz | 76 dB | 78.23 dB (fast, sample 9); 79.90 dB at slow, 79.10 dB at tt; same run | all, 10 samples each | model | met |
 | model_agreement | 0.5 % FS | 0.0412 % FS (0.0275 to 0.0412 over the six runs) | all, both modes | model against extracted INT1 | met |
 | flow_violations, slack_slow, slack_fast | 0, 0 ns, 0 ns | 0 violations, 0.364 ns, 0.124 ns | slow and fast Liberty, 5 % derate | stock flow | met |
 
@@ -69,10 +71,9 @@ signoff/pending). The v1 peaks still exceed the 200 mV that the plan review set 
 excursion (R2 in doc/design_review.rst). The INT1 fit takes each settled clock's step of v1 against
 b (x - y) + a v1 + c; b and a are the integrator's gain and leak.
 
-The model rows run 10 mismatch samples at each corner. The model of the CI run of d373f65 took
-about half of OTA1's flicker; with OTA1's own open-loop input noise (485 nV/sqrt(Hz) at 1 kHz at
-fast) both modes miss 76 dB in fast sample 1, set by OTA1's in-band flicker
-(doc/notes/model-ota1-flicker.md, signoff/pending). The planted fault summer_v1_branch (v1 weighed by one unit
+The model rows run 10 mismatch samples at each corner (doc/datasheet.md gives the spread and the
+noise). OTA1's in-band flicker sets the worst samples; the model takes it from OTA1's own open-loop
+.noise (doc/notes/model-ota1-flicker.md), and row model_flicker_source holds it there. The planted fault summer_v1_branch (v1 weighed by one unit
 in the summer, v2 by two) brings the model to 42.6 to 57.3 dB at tt, and the fault check passed in
 the same CI run.
 
@@ -80,7 +81,7 @@ Figures of the blocks on their own benches, from `signoff sim` runs on the schem
 
 | figure | result | run |
 |---|---|---|
-| OTA1 loaded gain | 42 to 45 dB | stability bench, every corner and mode |
+| OTA1 loaded gain | 38.7 to 47.2 dB (extracted INT1) | stability bench, every corner and mode, `signoff run signoff/sakmod_int1.toml` of commit 1233b73 |
 | phi1 to phi2 non-overlap | 1.95 ns (fast) to 3.09 ns (slow) | `signoff sim signoff/sakmod.toml clkgen --corner C` |
 | phi2d fall to phi1 rise | 1.93 ns (fast) to 3.98 ns (slow) | same |
 | phi2d delay after phi2 | 15.8 ns (fast) to 27.9 ns (slow) | same |

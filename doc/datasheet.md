@@ -8,7 +8,9 @@ down again. It runs on sg13_lv devices from 1.08 V to 1.32 V over -40 C to 85 C.
 reference from the bench sets the full scale.
 
 Each figure below names the run that made it and whether it comes from the schematics, from the
-extracted first integrator with the other blocks as schematics, or from the real-number model. Corners
+extracted first integrator with the other blocks as schematics, or from the real-number model.
+Figures of the CI run of d373f65 were made with OTA1's former 24u input pair and l=1u mirrors
+(doc/ota.md) and have not been rerun in a finished .ci/run since. Corners
 are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives).
 
 ## Modes
@@ -20,7 +22,7 @@ are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 
 | signal band at OSR 64 | 7.8 kHz | 31.25 kHz |
 | power at tt | 38.1 uW | 135.3 uW |
 | wake-up, PD release to the first conversion clock | 8.26 us at most | 6.57 us at most |
-| peak SNDR, worst corner and mismatch sample (model) | 74.95 dB (fast sample 1), under the 76 dB limit | 75.07 dB (fast sample 1), under the 76 dB limit |
+| peak SNDR, worst corner and mismatch sample (model) | 77.51 dB (fast) | 78.23 dB (fast) |
 
 Change FAST only while PD is high. The wake count and the bias both follow FAST, and a change while
 the modulator converts is not handled.
@@ -65,42 +67,34 @@ fast=0`, extracted INT1): the supply current, HOLD and the integrator reset afte
 
 The model (doc/model.md) takes its parameters at each corner and mismatch sample from short
 transistor simulations of the blocks: the capacitors of the extracted first integrator and the
-schematic summer and second integrator, the comparator offsets, and the OTA gain, bandwidth, slew
-rate and .noise. Peak SNDR is the best of an amplitude sweep from -12 to -1 dBFS, from 16384 codes
-at OSR 64. The noise of the clocked circuit is an estimate from .noise of the held phase.
+schematic summer and second integrator, the comparator offsets, the OTA gain, bandwidth, slew rate
+and .noise, OTA1's own input noise with its feedback opened and the capacitance on INT1's summing
+node. Peak SNDR is the best of an amplitude sweep from -12 to -1 dBFS, from 16384 codes at OSR 64.
+The white noise of the clocked circuit is an estimate from .noise of the held phase.
 
-The model now takes OTA1's flicker from OTA1's own input noise with its feedback opened, referred by
-the top plate's own capacitance over Cs1 (2.08 to 2.09), and beta1 from the capacitance on INT1's
-summing node (doc/model.md). At fast it gives 74.95 and 77.32 dB at 1 MHz and 75.07 and 77.65 dB at
-4 MHz in mismatch samples 1 and 2 (`signoff sim signoff/sakmod.toml model --corner fast --samples 2`
-on commit 6054908), under the 76 dB limit in sample 1 (signoff/pending). OTA1's input noise at 1 kHz
-there is 485 nV/sqrt(Hz) (1 MHz) and 477 nV/sqrt(Hz) (4 MHz).
-
-The tables below come from the CI run of d373f65, whose model took about half of OTA1's flicker
-(doc/notes/model-ota1-flicker.md), so they overstate SNDR; the 10-sample runs at each corner have not
-been repeated with the mended model.
-
-Peak SNDR and in-band SFDR over 10 mismatch samples at each corner, from the `model` bench in the
-CI run of d373f65 (model, extracted INT1 capacitors, schematic blocks otherwise):
+Peak SNDR and in-band SFDR over 10 mismatch samples at each corner, from `signoff sim
+signoff/sakmod.toml model --corner tt,slow,fast --samples 10` on commit 1233b73 (model, extracted
+INT1 capacitors and OTA1, schematic blocks otherwise):
 
 | corner | peak SNDR, 1 MHz | peak SNDR, 4 MHz | in-band SFDR, 1 MHz | in-band SFDR, 4 MHz |
 |---|---|---|---|---|
-| tt | 78.66 to 81.82 dB | 78.72 to 81.32 dB | 82.0 to 88.9 dB | 82.4 to 89.3 dB |
-| slow | 78.57 to 81.66 dB | 79.94 to 82.32 dB | 82.4 to 89.6 dB | 83.2 to 91.4 dB |
-| fast | 76.66 to 80.01 dB | 75.88 to 79.94 dB | 79.6 to 86.7 dB | 78.7 to 87.4 dB |
+| tt | 78.00 to 81.17 dB | 79.10 to 81.72 dB | 81.4 to 88.1 dB | 83.0 to 89.7 dB |
+| slow | 78.71 to 82.34 dB | 79.90 to 82.84 dB | 81.8 to 90.3 dB | 83.6 to 90.3 dB |
+| fast | 77.51 to 81.03 dB | 78.23 to 81.39 dB | 81.1 to 87.8 dB | 82.5 to 88.9 dB |
 
-The peak lies at -1 to -1.5 dBFS, so noise sets it. The noise a sample referred to the input, from
-the same runs:
+The peak lies at -1 to -1.5 dBFS, so noise sets it. The noise referred to the input, from the same
+runs, 1 MHz / 4 MHz mode:
 
-| corner | OTA1 white noise | sqrt(8kT/Cs1) | OTA1 flicker at 1 kHz, 1 MHz / 4 MHz mode |
-|---|---|---|---|
-| tt | 352 to 362 uV | 176 uV | 517 to 566 / 516 to 540 nV/sqrt(Hz) |
-| slow | 292 to 303 uV | 148 uV | 491 to 554 / 456 to 496 nV/sqrt(Hz) |
-| fast | 391 to 405 uV | 202 uV | 716 to 767 / 841 to 874 nV/sqrt(Hz) |
+| corner | OTA1 white noise a sample | sqrt(8kT/Cs1) | OTA1 input noise at 1 kHz, open loop | OTA1 flicker at 1 kHz, referred to the input |
+|---|---|---|---|---|
+| tt | 337 to 343 / 327 to 330 uV | 176 uV | 297 to 307 / 243 to 248 nV/sqrt(Hz) | 618 to 640 / 506 to 516 nV/sqrt(Hz) |
+| slow | 281 to 291 / 269 to 272 uV | 148 uV | 288 to 308 / 227 to 235 nV/sqrt(Hz) | 597 to 639 / 470 to 488 nV/sqrt(Hz) |
+| fast | 377 to 382 / 353 to 356 uV | 202 uV | 302 to 310 / 253 to 256 nV/sqrt(Hz) | 631 to 648 / 530 to 536 nV/sqrt(Hz) |
 
-OTA1's flicker is the largest single term. In the worst sample (fast, 4 MHz) the model gives 82.3 dB
-with the flicker left out. The in-band SFDR reads the largest bin other than the signal, which at
-these levels is often a low-frequency flicker bin rather than a harmonic.
+The top plates carry OTA1's flicker into the integrator each clock, which refers it to the input by
+2.08 to 2.09 (the top plate's own capacitance over Cs1). OTA1's flicker is the largest single term.
+The in-band SFDR reads the largest bin other than the signal, which at these levels is often a
+low-frequency flicker bin rather than a harmonic.
 
 ![Output spectrum](sakmod_spectrum.png)
 
@@ -127,20 +121,20 @@ model, no mismatch).
 | mean_code | 0.5 % FS | 0.3695 % FS at worst (fast) | `loop`, every corner and mode, CI run of d373f65 | extracted INT1 |
 | wake_time | 10 us | 8.259 us (slow, 1 MHz) | `wake`, every corner and mode, CI run of d373f65 | extracted INT1 |
 | bias_startup | 0.98 to 1.02 | 1.000 | `startup`, every corner and mode, CI run of d373f65 | schematic |
-| int1_pm_dm | 55 deg | 70.1 deg (fast, 4 MHz) | `stability`, CI run of d373f65 | extracted |
-| int1_pm_cm | 55 deg | 88.6 deg (slow, 4 MHz) | same | extracted |
-| int2_pm_dm | 55 deg | 75.9 deg (fast, 4 MHz) | same | schematic INT2, extracted INT1 |
+| int1_pm_dm | 55 deg | 58.3 deg (fast, 4 MHz) | `stability`, `signoff run signoff/sakmod_int1.toml` of commit 1233b73 | extracted |
+| int1_pm_cm | 55 deg | 89.3 deg (slow, 4 MHz) | same | extracted |
+| int2_pm_dm | 55 deg | 75.9 deg (fast, 4 MHz) | `stability`, CI run of d373f65 | schematic INT2, extracted INT1 |
 | int2_pm_cm | 55 deg | 81.9 deg (slow, 4 MHz) | same | schematic INT2, extracted INT1 |
 | comparator_offset | 40 mV | 15.1 mV | `comparator`, tt, 30 samples, CI run of d373f65 | schematic |
 | power_4mhz | 220 uW | 135.3 uW | `power`, tt, CI run of d373f65 | extracted INT1 |
 | power_1mhz | 80 uW | 38.1 uW | same | extracted INT1 |
 | powerdown_current | 2 uA | 1.17 uA | `powerdown`, fast, CI run of d373f65 | extracted INT1 |
-| sndr_1mhz | 76 dB | 74.95 dB (fast sample 1), missed, listed in signoff/pending | `model`, fast, samples 1 and 2, `signoff sim` on commit 6054908 | model |
-| sndr_4mhz | 76 dB | 75.07 dB (fast sample 1), missed, listed in signoff/pending | same | model |
-| model_flicker_source | 0.95 to 1.05 | 1 | same | model against OTA1's open-loop .noise |
+| sndr_1mhz | 76 dB | 77.51 dB (fast sample 9) | `model`, every corner, 10 samples, `signoff sim` on commit 1233b73 | model |
+| sndr_4mhz | 76 dB | 78.23 dB (fast sample 9) | same | model |
+| model_flicker_source | 0.95 to 1.05 | 1.0000 | same | model against OTA1's open-loop .noise |
 | model_agreement | 0.5 % FS | 0.0412 % FS (0.0275 to 0.0412) | `loop`, every corner and mode, CI run of d373f65 | model against extracted INT1 |
-| sndr_stretch_1mhz, sndr_stretch_4mhz | 80 dB, stretch | 74.95 and 75.07 dB | `model`, as above | model |
-| sfdr_stretch_1mhz, sfdr_stretch_4mhz | 88 dB, stretch | 77.5 and 77.7 dB | same | model |
+| sndr_stretch_1mhz, sndr_stretch_4mhz | 80 dB, stretch | 77.51 and 78.23 dB | `model`, as above | model |
+| sfdr_stretch_1mhz, sfdr_stretch_4mhz | 88 dB, stretch | 81.1 and 82.5 dB | same | model |
 | dwa_equation | 0 | 0 mismatches | `dwa`, CI run of d373f65 | logic |
 | dwa_shaping | 1.0 element | 0.857 | same | logic |
 | logic_reset | 0 | 0 unknown outputs | same | logic |

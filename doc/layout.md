@@ -36,8 +36,9 @@ and below the row, with Metal5 risers where a net has pins on both sides.
   (both plates on VSS) gives the outer units the same surroundings as the inner ones.
 - **Top plates and summing nodes.** TPP, TPN, VGP and VGN run on TopMetal1 only, over grounded
   Metal5 strips that shield them from the bottom-plate tracks. No clock line enters the array.
-- **OTA1.** The input pair is a cross-coupled quad (M1 and M2 of two fingers each, swapped between
-  the halves) with dummies at both ends, in its own nwell on TAIL. The NMOS mirrors form
+- **OTA1.** The input pair is a cross-coupled quad (M1 and M2 of eight 6 um fingers in each half,
+  swapped between the halves, TAIL on the outer bars so that DA and DB carry the fewer drain
+  bars) with dummies at both ends, in its own nwell on TAIL. The NMOS mirrors form
   common-centroid rows with dummies (M5A/M5B and M6A/M6B across the halves). A p+ ring on VSS
   surrounds the cell. The input gates leave the cell on short Metal2/Metal3 tracks away from the
   CMFB clock lines, which stay over the switch group.
@@ -61,21 +62,21 @@ capacitance-only extraction, and both int1 phase-margin rows on the flat extract
 at every corner in both modes. The whole-circuit benches of signoff/sakmod.toml simulate the same
 flat extraction in place of spice/sakmod_int1.spice.
 
-Figures of `signoff run signoff/sakmod_int1.toml` in the CI run of commit 97769ed (extracted):
+Figures of `signoff run signoff/sakmod_int1.toml` of commit 1233b73, with OTA1's 96u/0.5u
+input pair and 4u/1.5u mirrors (extracted):
 
 | item | figure |
 |---|---|
 | DRC errors | 0 in all five cells |
 | LVS | all five cells match (sakmod_int1: 255 devices, 31 ports) |
-| wiring capacitance of sakmod_int1 | 2312 fF |
-| int1_pm_dm | 70.1 deg (fast, 4 MHz) to 83.3 deg (slow, 1 MHz) |
-| int1_pm_cm | 88.6 deg (slow, 4 MHz) to 92.6 deg (slow, 1 MHz) |
+| wiring capacitance of sakmod_int1 | 2335 fF |
+| int1_pm_dm | 58.3 deg (fast, 4 MHz) to 78.6 deg (slow, 1 MHz) |
+| int1_pm_cm | 89.3 deg (slow, 4 MHz) to 93.3 deg (fast, 1 MHz) |
 | planted fault dac_tab_short | caught by LVS of sakmod_int1_array |
 
-The extraction puts 108.6 fF of wiring on each summing node (VGP, VGN), 114 to 115 fF on the
+The extraction puts 119 fF of wiring on each summing node (VGP, VGN), 114 to 115 fF on the
 sampling top plates (TPP, TPN), 99 fF on BSP and BSN and 139 fF on each output (V1P, V1N). The
-schematic had estimated 5 to 12 fF for these nets, so the drawn core is the slower one: the
-differential margin at tt, 4 MHz fell from 78.0 deg on the schematic to 74.5 deg extracted.
+schematic had estimated 5 to 12 fF for these nets, so the drawn core is the slower one.
 
 ## Editing the layout
 

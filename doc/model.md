@@ -60,9 +60,8 @@ noise, which at 85 C dominates below about 10 kHz.
 the settling transient of a stability run on the extracted INT1 with a 10 mV differential source in
 series with OTA1's input gates, and with 10 mV more input, and prints the ratio of the two steps of
 v1 in a clock. On the stability run `signoff sim signoff/sakmod.toml stability --corner tt --at
-fast=1` of commit 6054908 it printed referral_transient = 2.075 (outside CI); the model bench gave
-Ctp/Cs1 = 2.091 and 2.092 at fast (`signoff sim signoff/sakmod.toml model --corner fast --samples 2`
-on the same commit).
+fast=1` of commit 1233b73 it printed referral_transient = 2.077; the model bench's Ctp/Cs1 at tt is
+2.082 to 2.084 (outside CI).
 
 The stability bench settles the integrators open loop. Over the 20 clocks of its 4 MHz run, OTA
 offsets under mismatch can integrate OTA2's outputs to a rail, where its gain reads 4 to 100 instead

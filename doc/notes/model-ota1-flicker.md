@@ -26,32 +26,30 @@ No bench compared the model's flicker with OTA1's own noise, and none checked Cp
   and GBW1 as the loop's unity frequency over beta1, so the settling time constant is unchanged.
 - The referral is Ctp/Cs1, the top plate's own capacitance from the capacitance deck: 2.08 to 2.09,
   against 2.0 for (Cs1 + sum Cu)/Cs1. scripts/referral_check.tcl, a transient at tt, 4 MHz, with the
-  input pair's gates behind a 10 mV source in a copy of the extracted netlist, moved v1 2.075 times
+  input pair's gates behind a 10 mV source in a copy of the extracted netlist, moved v1 2.077 times
   as far per clock as a 10 mV input (outside CI).
 - Row model_flicker_source holds the model's flicker to the open-loop figure (0.95 to 1.05). With
   the former OTA1 and the held-phase formula it read 0.776 (1 MHz) and 0.900 (4 MHz) at fast
   without mismatch (`signoff sim signoff/sakmod.toml model --corner fast --samples 0` on a copy of
   commit 582ca15 with this change's benches, outside CI).
 - The report's transient referral of 2.36 was not reproduced: scripts/referral_check.tcl gives
-  2.075 at tt, 4 MHz.
+  2.077 at tt, 4 MHz.
+- OTA1's input pair went from 24u to 96u (48 um2 a side) and its diode loads and mirrors from
+  l=1u to l=1.5u: OTA1's input noise at 1 kHz fell from 487 to 305 nV/sqrt(Hz) at fast, 1 MHz, and
+  from 476 to 254 nV/sqrt(Hz) at fast, 4 MHz. It cost 12 deg of int1_pm_dm at fast, 4 MHz (58.3 deg
+  against 55); DRC and LVS of the redrawn OTA1 pass.
 
-## Attempts on sndr_1mhz and sndr_4mhz
-1. Listed at the landing of commit d373f65: sndr_4mhz 75.88 dB in fast sample 1, OTA1 unchanged
-   (with the halved flicker).
-2. Commit 1233b73, taken out again: OTA1's input pair from 24u to 96u (48 um2 a side), its diode
-   loads and mirrors from l=1u to l=1.5u, TAIL on the pair's outer bars. OTA1's input noise at 1 kHz
-   fell from 487 to 305 nV/sqrt(Hz) at fast, 1 MHz (input pair 42 % of the power before), and the
-   model met both rows: 77.51 dB (1 MHz) and 78.23 dB (4 MHz) at worst, fast sample 9, over 10
-   samples a corner (`signoff sim signoff/sakmod.toml model --corner tt,slow,fast --samples 10`).
-   DRC and LVS passed and int1_pm_dm fell from 70.1 to 58.3 deg at fast, 4 MHz. But in the
-   .ci/run of that commit the six loop runs were still running after 120 minutes (85 minutes
-   before), so .ci/run would run past the 120 minutes of CI; the run was stopped there. A loop deck
-   cut to the wake and four clocks at tt, 4 MHz took the same time with either OTA1 (289 and
-   293 s). In the next .ci/run, with the former OTA1 (commit 6054908), every bench ran 1.5 to 2
-   times as long as in that of d373f65 (power 1414 and 2085 s against 925 and 1263 s, wake at tt,
-   4 MHz 1049 against 546 s, stability 122 to 174 against 61 to 81 s), so the machine's load may
-   explain the slow loop runs as well; the resize's own cost is not known, and a loop run of each
-   OTA1 side by side on the same machine has to decide it.
-Standing now, not an attempt: with the mended model and the former OTA1, fast sample 1 gives 74.95 dB (1 MHz)
-   and 75.07 dB (4 MHz), sample 2 77.32 and 77.65 dB (`signoff sim signoff/sakmod.toml model
-   --corner fast --samples 2` on commit 6054908).
+## Attempts on sndr_4mhz
+1. Listed at the landing of commit d373f65: 75.88 dB in fast sample 1, OTA1 unchanged.
+2. This change, OTA1 redrawn (model bench, 10 samples at each corner, `signoff sim signoff/sakmod.toml
+   model --corner tt,slow,fast --samples 10` on commit 1233b73): 78.23 dB at worst (fast sample 9),
+   79.10 dB at tt and 79.90 dB at slow; sndr_1mhz 77.51 dB at worst (fast sample 9). Met.
+
+## CI time
+In the .ci/run of commit 1233b73 the six loop runs were still running after 120 minutes (85 minutes
+in that of d373f65), and the run was stopped. The resize was taken out (commit 6054908), but the
+.ci/run of that commit, with the former OTA1, ran every bench 1.5 to 2 times as long as that of
+d373f65 (power 1414 and 2085 s against 925 and 1263 s, stability 122 to 174 against 61 to 81 s), so
+the machine was slower. A loop deck cut to the wake and 24 clocks at tt, 4 MHz (level -0.55), run
+side by side on the same netlists, took 610 s with the resized OTA1 and 620 s with the former one
+(27658 and 27700 time points), so the resize was put back. No .ci/run of it has finished.
