@@ -73,13 +73,13 @@ proc model::vg_wiring {} {
     set inside 0
     set total 0.0
     set found 0
+    set scale [dict create f 1e-15 a 1e-18 p 1e-12]
     foreach line $lines {
         if {[regexp -nocase {^\s*\.subckt\s+sakmod_int1\s} $line]} {set inside 1; continue}
         if {$inside && [regexp -nocase {^\s*\.ends} $line]} break
         if {!$inside || ![regexp -nocase {^\s*c\S*\s+(\S+)\s+(\S+)\s+(\S+)} $line -> a b value]} continue
         set sides [lmap node [list $a $b] {expr {[string tolower $node] in {vgp tpp vgn tpn}}}]
         if {[lindex $sides 0] == [lindex $sides 1]} continue
-        set scale [dict create f 1e-15 a 1e-18 p 1e-12]
         if {[regexp -nocase {^([0-9.e+-]+)([fap]?)$} $value -> number unit] && [string is double -strict $number]} {
             set factor [expr {$unit eq "" ? 1.0 : [dict get $scale [string tolower $unit]]}]
             set total [expr {$total + $number * $factor}]
