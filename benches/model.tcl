@@ -229,7 +229,7 @@ proc model::integrators {dir fast} {
     if {$status} {
         error "stability bench failed at fast=$fast, see $folder/model.log"
     }
-    return [figures $output {int1_a0_db int1_gbw_mhz int1_beta int1_slew_v_per_us
+    return [figures $output {int1_a0_db int1_unity_mhz int1_beta int1_slew_v_per_us
         int1_noise_white_out_uv int1_noise_gain int1_flicker_in_nv int1_ota_noise_1k_nv int1_cvg_ff
         int2_a0_db int2_gbw_mhz int2_beta int2_slew_v_per_us} stability]
 }
@@ -282,10 +282,10 @@ proc model::parameters {caps thresholds integrators fast vref temperature} {
     # OTAs; OTA1's gain-bandwidth is the unity frequency of INT1's loop over that feedback factor
     foreach stage {1 2} {
         dict set p a0_$stage [expr {pow(10.0, [dict get $integrators int${stage}_a0_db] / 20.0)}]
-        dict set p gbw_$stage [expr {[dict get $integrators int${stage}_gbw_mhz] * 1e6}]
         dict set p slew_$stage [expr {[dict get $integrators int${stage}_slew_v_per_us] * 1e6}]
     }
-    dict set p gbw_1 [expr {[dict get $p gbw_1] * [dict get $integrators int1_beta] / $beta1}]
+    dict set p gbw_1 [expr {[dict get $integrators int1_unity_mhz] * 1e6 / $beta1}]
+    dict set p gbw_2 [expr {[dict get $integrators int2_gbw_mhz] * 1e6}]
 
     # noise referred to the input: kT/C of both phases and OTA1's white noise a sample, flicker apart
     set kt [expr {$boltzmann * [dict get $p temperature]}]
@@ -311,7 +311,7 @@ proc model::parameters {caps thresholds integrators fast vref temperature} {
 # A DC mean is set by the input and DAC charges; the model bench prints how far the OTA
 # figures move it (dc_ota_effect_*_pct).
 proc model::dc_parameters {caps fast vref temperature} {
-    set integrators [dict create int1_a0_db 200 int1_gbw_mhz 1e6 int1_beta 1.0 int1_slew_v_per_us 1e6 \
+    set integrators [dict create int1_a0_db 200 int1_unity_mhz 1e6 int1_beta 1.0 int1_slew_v_per_us 1e6 \
         int1_noise_white_out_uv 0 int1_noise_gain 1 int1_flicker_in_nv 0 int1_ota_noise_1k_nv 0 int1_cvg_ff 0 \
         int2_a0_db 200 int2_gbw_mhz 1e6 int2_beta 1.0 int2_slew_v_per_us 1e6]
     set thresholds [dict create]

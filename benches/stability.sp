@@ -626,7 +626,8 @@ if $failed = 0
   print int1_pm_dm_deg int1_pm_cm_deg int2_pm_dm_deg int2_pm_cm_deg
 
   * model figures of phase 2: OTA gain at 1 kHz, loop gain over OTA gain at a hundredth of the
-  * loop's unity frequency (int*_beta), unity frequency over that ratio (int*_gbw_mhz), slew rate;
+  * loop's unity frequency (int*_beta), that unity frequency (int1_unity_mhz), unity frequency
+  * over that ratio (int2_gbw_mhz), slew rate;
   * OTA1's own input noise at 1 kHz and the capacitance on INT1's VG
   let found = vector(8)
   let found[0] = slews[0]
@@ -640,13 +641,13 @@ if $failed = 0
   if vecmin(found) > 0
     let int1_a0_db = a0s[4]
     let int1_beta = 10^(gains[4] / 20)
-    let int1_gbw_mhz = unity[4] / int1_beta / 1e6
+    let int1_unity_mhz = unity[4] / 1e6
     let int1_slew_v_per_us = slews[0] / 1e6
     let int2_a0_db = a0s[6]
     let int2_beta = 10^(gains[6] / 20)
     let int2_gbw_mhz = unity[6] / int2_beta / 1e6
     let int2_slew_v_per_us = slews[1] / 1e6
-    print int1_a0_db int1_beta int1_gbw_mhz int1_slew_v_per_us
+    print int1_a0_db int1_beta int1_unity_mhz int1_slew_v_per_us
     print int2_a0_db int2_beta int2_gbw_mhz int2_slew_v_per_us
     let int1_ota_noise_1k_nv = opens[0] * 1e9
     let int1_cvg_ff = opens[1] * 1e15
