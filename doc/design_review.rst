@@ -63,8 +63,8 @@ Severity is *blocks* (a row cannot be met without the fix) or *risk* (a row can 
      - risk SNDR
      - Cu = 150 fF (Cs1 = 1.05 pF) and 1.5 times the OTA1 current.
      - The ``model`` bench prints OTA1's white noise a sample referred to the input (int1_noise_*_uv,
-       292 to 303 uV at slow, 391 to 405 uV at fast) beside sqrt(8kT/Cs1) (ktc_*_uv, 148 and 202 uV),
-       both from the ``model`` bench with 10 samples at each corner in the CI run of commit d373f65.
+       269 to 291 uV at slow, 353 to 382 uV at fast) beside sqrt(8kT/Cs1) (ktc_*_uv, 148 and 202 uV),
+       both from the ``model`` bench with 10 samples at each corner in the CI run of commit 15515aa.
    * - R7
      - Symmetric SR latches settle at mid-rail in power-down and bias seven logic inputs at their trip
        point, about 0.5 mA against the 2 uA limit.
@@ -130,7 +130,7 @@ Severity is *blocks* (a row cannot be met without the fix) or *risk* (a row can 
        phase-margin rows on the extracted netlist at every corner and both modes.
      - signoff/sakmod_int1.toml (kind analog): DRC and LVS of the four leaves and the joined
        sakmod_int1, and the ``stability`` bench on its flat extraction at every corner in both modes:
-       int1_pm_dm 70.1 deg and int1_pm_cm 88.6 deg at worst in the CI run of commit 97769ed
+       int1_pm_dm 58.3 deg and int1_pm_cm 89.3 deg at worst in the CI run of commit 15515aa
        (doc/layout.md). The whole-circuit benches of signoff/sakmod.toml simulate the same extraction.
    * - R14
      - Whole-circuit transients stop with "timestep too small" at a fixed instant of each deck, most often
@@ -155,7 +155,7 @@ Severity is *blocks* (a row cannot be met without the fix) or *risk* (a row can 
        stopped three of six runs, so the benches keep trtol 1.
      - README run-time table from the CI run. Over the 20 minute budget; listed in signoff/pending
        (loop-runtime) with doc/notes/loop-runtime.md. With the extracted first integrator a loop run
-       took 5562 to 5678 s in the CI run of commit 97769ed.
+       took 5270 to 5477 s in the CI run of commit 15515aa.
    * - R16
      - A power-down release while CLK is high makes a runt phi1 and LCLK edge that the wake sequencer
        counts, so the reset lasts 5.91 us at 4 MHz.
@@ -231,4 +231,5 @@ Severity is *blocks* (a row cannot be met without the fix) or *risk* (a row can 
      - The model halved OTA1's flicker (held-phase loop-gain ratio), hiding a fast-corner SNDR miss.
      - blocks sndr_1mhz, sndr_4mhz
      - Open-loop OTA1 .noise, beta1 from Cvg; OTA1 pair 96u, mirrors l=1.5u.
-     - Row model_flicker_source; doc/notes/model-ota1-flicker.md.
+     - Row model_flicker_source 1.000; sndr_1mhz 77.51 dB and sndr_4mhz 78.23 dB at worst in the CI run
+       of commit 15515aa; doc/notes/model-ota1-flicker.md.

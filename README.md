@@ -21,35 +21,32 @@ that sets the full scale. A pin selects a 1 MHz clock at low bias or a 4 MHz clo
 
 ## Results
 
-The figures below come from `.ci/run` in a clean clone of commit d373f65 (2026-12-25), which gave
-every transistor figure of the CI run of commit 97769ed again, to the last digit printed. The first
-integrator is drawn (doc/layout.md), and every whole-circuit bench (loop, wake, power, power-down,
-stability) simulates the flat extraction of sakmod_int1 (C only) with the other blocks as
-schematics; those figures are marked extracted. Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V,
--40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives); modes are 1 MHz (FAST low) and
-4 MHz (FAST high). signoff/sakmod_int1.toml ended SIGNOFF PASS and signoff/sakmod.toml SIGNOFF OPEN,
-with sndr_4mhz its only open row. OTA1 has since got a 96u input pair and l=1.5u mirrors for its
-flicker (doc/ota.md), and the model takes OTA1's open-loop noise (doc/model.md). The rows int1_pm_*,
-sndr_* and the OTA1 gain below come from runs of that circuit, named there; the other transistor
-figures were made with the former OTA1 and have not been rerun in a finished .ci/run.
+The figures below come from `.ci/run` in a clean clone of commit 15515aa (2026-12-26), with OTA1's
+96u input pair and l=1.5u mirrors (doc/ota.md). The first integrator is drawn (doc/layout.md), and
+every whole-circuit bench (loop, wake, power, power-down, stability) simulates the flat extraction
+of sakmod_int1 (C only) with the other blocks as schematics; those figures are marked extracted.
+Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C,
+bcs passives); modes are 1 MHz (FAST low) and 4 MHz (FAST high). The tests gave 36 passed, 0 failed,
+and signoff/sakmod_int1.toml and signoff/sakmod.toml both ended SIGNOFF PASS; the misses that no row
+holds stand in signoff/pending.
 
 | row | limit | result | where | netlist | status |
 |---|---|---|---|---|---|
 | function_typical, mean code at tt | 0.5 % FS | 0.3352 % FS (1 MHz), 0.3420 % FS (4 MHz) | tt, both modes | extracted INT1 | met |
-| mean_code, every corner | 0.5 % FS | 0.3695 % FS (fast, both modes); from 0.3008 % (slow, 4 MHz) | all, both modes | extracted INT1 | met, margin lost (signoff/pending) |
+| mean_code, every corner | 0.5 % FS | 0.3695 % FS (fast, both modes); from 0.3008 % (slow, both modes) | all, both modes | extracted INT1 | met, margin lost (signoff/pending) |
 | wake_time | 10 us | 8.259 us (slow, 1 MHz); 6.568 to 6.572 us at 4 MHz | all, both modes | extracted INT1 | met |
 | bias_startup, ramp over release | 0.98 to 1.02 | 1.000 | all, both modes | schematic | met |
-| int1_pm_dm | 55 deg | 58.3 deg (fast, 4 MHz), `signoff run signoff/sakmod_int1.toml` of commit 1233b73 | all, both modes, lower of phi1 and phi2 | extracted | met |
-| int1_pm_cm | 55 deg | 89.3 deg (slow, 4 MHz), same run | all, both modes | extracted | met |
-| int2_pm_dm | 55 deg | 75.9 deg (fast, 4 MHz) | all, both modes | schematic INT2, extracted INT1 | met |
+| int1_pm_dm | 55 deg | 58.3 deg (fast, 4 MHz) | all, both modes, lower of phi1 and phi2 | extracted | met |
+| int1_pm_cm | 55 deg | 89.3 deg (slow, 4 MHz) | all, both modes | extracted | met |
+| int2_pm_dm | 55 deg | 76.0 deg (fast, 4 MHz) | all, both modes | schematic INT2, extracted INT1 | met |
 | int2_pm_cm | 55 deg | 81.9 deg (slow, 4 MHz) | all, both modes | schematic INT2, extracted INT1 | met |
 | comparator_offset, 3 sigma about the mean | 40 mV | -15.1 mV (from -15.1 to 14.4 mV) | tt, 30 mismatch samples | schematic | met |
-| power_4mhz | 220 uW | 135.3 uW, logic as standard cells | tt | extracted INT1 | met |
-| power_1mhz | 80 uW | 38.1 uW, logic as standard cells | tt | extracted INT1 | met |
+| power_4mhz | 220 uW | 136.2 uW, logic as standard cells | tt | extracted INT1 | met |
+| power_1mhz | 80 uW | 38.3 uW, logic as standard cells | tt | extracted INT1 | met |
 | powerdown_current | 2 uA | 1.17 uA at fast, 0.032 uA at tt, 0.0039 uA at slow | all | extracted INT1 | met |
 | dwa_equation, dwa_shaping, logic_reset | 0, 1.0 element, 0 | 0 mismatches, usage integral 0.857, 0 unknown outputs | logic bench | logic | met |
-| sndr_1mhz | 76 dB | 77.51 dB (fast, sample 9), 78.71 dB at slow, 78.00 dB at tt; `signoff sim signoff/sakmod.toml model --corner tt,slow,fast --samples 10` on commit 1233b73 | all, 10 samples each | model | met |
-| sndr_4mhz | 76 dB | 78.23 dB (fast, sample 9); 79.90 dB at slow, 79.10 dB at tt; same run | all, 10 samples each | model | met |
+| sndr_1mhz | 76 dB | 77.51 dB (fast, sample 9), 78.71 dB at slow, 78.00 dB at tt | all, 10 samples each | model | met |
+| sndr_4mhz | 76 dB | 78.23 dB (fast, sample 9); 79.90 dB at slow, 79.10 dB at tt | all, 10 samples each | model | met |
 | model_agreement | 0.5 % FS | 0.0412 % FS (0.0275 to 0.0412 over the six runs) | all, both modes | model against extracted INT1 | met |
 | flow_violations, slack_slow, slack_fast | 0, 0 ns, 0 ns | 0 violations, 0.364 ns, 0.124 ns | slow and fast Liberty, 5 % derate | stock flow | met |
 
@@ -57,12 +54,12 @@ The loop bench also prints the review figures of the same run (extracted INT1):
 
 | run | worst level error | v1 peak per side | DOUT differs from therm | INT1 fit b, a, largest residual |
 |---|---|---|---|---|
-| tt, 1 MHz | 0.3352 % | 296.6 and 298.8 mV | 0 cycles | 0.9669, -0.0166, 0.356 % FS |
-| tt, 4 MHz | 0.3420 % | 285.3 and 272.3 mV | 0 cycles | 0.9717, -0.0131, 0.351 % FS |
-| slow, 1 MHz | 0.3077 % | 290.0 and 309.0 mV | 0 cycles | 0.9555, -0.0242, 0.328 % FS |
-| slow, 4 MHz | 0.3008 % | 282.9 and 309.5 mV | 0 cycles | 0.9608, -0.0164, 0.446 % FS |
-| fast, 1 MHz | 0.3695 % | 287.6 and 290.6 mV | 0 cycles | 0.9709, -0.0129, 0.389 % FS |
-| fast, 4 MHz | 0.3695 % | 274.5 and 286.5 mV | 0 cycles | 0.9715, -0.0126, 0.394 % FS |
+| tt, 1 MHz | 0.3352 % | 273.2 and 284.3 mV | 0 cycles | 0.9662, -0.0160, 0.352 % FS |
+| tt, 4 MHz | 0.3420 % | 278.2 and 276.7 mV | 0 cycles | 0.9745, -0.0107, 0.350 % FS |
+| slow, 1 MHz | 0.3008 % | 276.4 and 301.1 mV | 0 cycles | 0.9540, -0.0245, 0.327 % FS |
+| slow, 4 MHz | 0.3008 % | 274.0 and 301.0 mV | 0 cycles | 0.9663, -0.0151, 0.335 % FS |
+| fast, 1 MHz | 0.3695 % | 273.1 and 278.4 mV | 0 cycles | 0.9710, -0.0122, 0.389 % FS |
+| fast, 4 MHz | 0.3695 % | 268.1 and 272.0 mV | 0 cycles | 0.9752, -0.0093, 0.395 % FS |
 
 On the schematics (CI run of commit 29d8107) the worst level error was 0.0082 to 0.0261 % FS. The
 extracted array couples the sampling bottom plates to the top plates more than the DAC bottom
@@ -74,14 +71,14 @@ b (x - y) + a v1 + c; b and a are the integrator's gain and leak.
 The model rows run 10 mismatch samples at each corner (doc/datasheet.md gives the spread and the
 noise). OTA1's in-band flicker sets the worst samples; the model takes it from OTA1's own open-loop
 .noise (doc/notes/model-ota1-flicker.md), and row model_flicker_source holds it there. The planted fault summer_v1_branch (v1 weighed by one unit
-in the summer, v2 by two) brings the model to 42.6 to 57.3 dB at tt, and the fault check passed in
-the same CI run.
+in the summer, v2 by two) brings the model to 43.2 to 46.7 dB at tt (two samples, both modes), and
+the fault check passed in the same CI run.
 
-Figures of the blocks on their own benches, from `signoff sim` runs on the schematics:
+Figures of the blocks on their own benches, on the schematics unless marked extracted:
 
 | figure | result | run |
 |---|---|---|
-| OTA1 loaded gain | 38.7 to 47.2 dB (extracted INT1) | stability bench, every corner and mode, `signoff run signoff/sakmod_int1.toml` of commit 1233b73 |
+| OTA1 loaded gain | 38.8 to 47.2 dB (extracted INT1) | stability bench, every corner and mode, CI run of 15515aa |
 | phi1 to phi2 non-overlap | 1.95 ns (fast) to 3.09 ns (slow) | `signoff sim signoff/sakmod.toml clkgen --corner C` |
 | phi2d fall to phi1 rise | 1.93 ns (fast) to 3.98 ns (slow) | same |
 | phi2d delay after phi2 | 15.8 ns (fast) to 27.9 ns (slow) | same |
@@ -183,26 +180,26 @@ CI (`.ci/run`) installs the Debian packages it uses and runs `make check` with a
 
 ## Run times
 
-Wall time of one single-threaded run in the CI run of commit d373f65 (extracted first integrator,
+Wall time of one single-threaded run in the CI run of commit 15515aa (extracted first integrator,
 other blocks schematic), from the first to the last file of its run folder, with 8 cores shared by
 up to eight runs, so a run on an idle core is shorter.
 
 | bench | tt, 1 MHz | tt, 4 MHz | slow, 1 MHz | slow, 4 MHz | fast, 1 MHz | fast, 4 MHz |
 |---|---|---|---|---|---|---|
-| loop | 5065 s | 5161 s | 5087 s | 5174 s | 5146 s | 5238 s |
-| wake | 145 s | 546 s | 168 s | 491 s | 149 s | 462 s |
-| stability | 72 s | 71 s | 61 s | 71 s | 62 s | 81 s |
-| startup | 3 s | 4 s | 4 s | 4 s | 4 s | 4 s |
-| power (tt only) | 925 s | 1263 s | | | | |
-| powerdown (no mode) | 120 s at tt | | 275 s | | 120 s | |
-| comparator (tt only) | 260 s for 30 samples | | | | | |
-| model (both modes a run) | 146 to 224 s a sample, 5221 s for the 30 samples of the three corners | | | | | |
-| flow (no corners) | 84 s | | | | | |
-| dwa (no corners) | 6 s | | | | | |
+| loop | 5270 s | 5356 s | 5477 s | 5319 s | 5376 s | 5367 s |
+| wake | 138 s | 525 s | 142 s | 489 s | 135 s | 452 s |
+| stability | 62 s | 74 s | 64 s | 77 s | 56 s | 64 s |
+| startup | 3 s | 3 s | 3 s | 4 s | 3 s | 3 s |
+| power (tt only) | 879 s | 1217 s | | | | |
+| powerdown (no mode) | 117 s at tt | | 322 s | | 137 s | |
+| comparator (tt only) | 247 s for 30 samples | | | | | |
+| model (both modes a run) | 174 to 260 s a sample, 6128 s for the 30 samples of the three corners | | | | | |
+| flow (no corners) | 109 s | | | | | |
+| dwa (no corners) | 8 s | | | | | |
 
-These runs add up to 41,547 s (692 minutes); the faults took 336 s of wall time and the first
-integrator's configuration about 2 minutes. The whole `.ci/run` took 95 minutes, most of it the six
-loop runs side by side, with 42,618 s of CPU in all. That misses the 20 minute budget of a loop run,
+These runs add up to 43,631 s (727 minutes); the faults took 413 s of wall time and the first
+integrator's configuration about 2 minutes. The whole `.ci/run` took 101 minutes, most of it the six
+loop runs side by side, with 44,878 s of CPU in all. That misses the 20 minute budget of a loop run,
 the 1 minute a sample of the model and the 200 minutes of single-core time that a two-core machine
 allows; doc/notes/loop-runtime.md gives the loop's cost and what was tried, and both misses are
 listed in signoff/pending. The loop bench's time-out in signoff/sakmod.toml is 150 minutes.

@@ -62,13 +62,13 @@ capacitance-only extraction, and both int1 phase-margin rows on the flat extract
 at every corner in both modes. The whole-circuit benches of signoff/sakmod.toml simulate the same
 flat extraction in place of spice/sakmod_int1.spice.
 
-Figures of `signoff run signoff/sakmod_int1.toml` of commit 1233b73, with OTA1's 96u/0.5u
-input pair and 4u/1.5u mirrors (extracted):
+Figures of `signoff run signoff/sakmod_int1.toml` in the CI run of commit 15515aa, with OTA1's
+96u/0.5u input pair and 4u/1.5u mirrors (extracted):
 
 | item | figure |
 |---|---|
 | DRC errors | 0 in all five cells |
-| LVS | all five cells match (sakmod_int1: 255 devices, 31 ports) |
+| LVS | all five cells match (sakmod_int1: 252 devices after netgen's parallel merge, 31 ports) |
 | wiring capacitance of sakmod_int1 | 2335 fF |
 | int1_pm_dm | 58.3 deg (fast, 4 MHz) to 78.6 deg (slow, 1 MHz) |
 | int1_pm_cm | 89.3 deg (slow, 4 MHz) to 93.3 deg (fast, 1 MHz) |

@@ -43,7 +43,8 @@ No bench compared the model's flicker with OTA1's own noise, and none checked Cp
 1. Listed at the landing of commit d373f65: 75.88 dB in fast sample 1, OTA1 unchanged.
 2. This change, OTA1 redrawn (model bench, 10 samples at each corner, `signoff sim signoff/sakmod.toml
    model --corner tt,slow,fast --samples 10` on commit 1233b73): 78.23 dB at worst (fast sample 9),
-   79.10 dB at tt and 79.90 dB at slow; sndr_1mhz 77.51 dB at worst (fast sample 9). Met.
+   79.10 dB at tt and 79.90 dB at slow; sndr_1mhz 77.51 dB at worst (fast sample 9). Met. The CI
+   run of commit 15515aa gave the same figures.
 
 ## CI time
 In the .ci/run of commit 1233b73 the six loop runs were still running after 120 minutes (85 minutes
@@ -52,4 +53,6 @@ in that of d373f65), and the run was stopped. The resize was taken out (commit 6
 d373f65 (power 1414 and 2085 s against 925 and 1263 s, stability 122 to 174 against 61 to 81 s), so
 the machine was slower. A loop deck cut to the wake and 24 clocks at tt, 4 MHz (level -0.55), run
 side by side on the same netlists, took 610 s with the resized OTA1 and 620 s with the former one
-(27658 and 27700 time points), so the resize was put back. No .ci/run of it has finished.
+(27658 and 27700 time points), so the resize was put back. The .ci/run of commit 15515aa, with
+the resized OTA1, took 101 minutes (loop runs 5270 to 5477 s, power 879 and 1217 s, stability 56 to
+77 s) and ended SIGNOFF PASS on both configurations.
