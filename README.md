@@ -32,8 +32,8 @@ holds stand in signoff/pending.
 
 | row | limit | result | where | netlist | status |
 |---|---|---|---|---|---|
-| function_typical, mean code at tt | 0.5 % FS | 0.3352 % FS (1 MHz), 0.3420 % FS (4 MHz) | tt, both modes | extracted INT1 | met |
-| mean_code, every corner | 0.5 % FS | 0.3695 % FS (fast, both modes); from 0.3008 % (slow, both modes) | all, both modes | extracted INT1 | met, margin lost (signoff/pending) |
+| function_typical, mean code at tt, DC inputs -0.55, +0.08, +0.62 FS | 0.5 % FS | 0.3352 % FS (1 MHz), 0.3420 % FS (4 MHz) | tt, both modes | extracted INT1 | met |
+| mean_code, every corner, same DC inputs | 0.5 % FS | 0.3695 % FS (fast, both modes); from 0.3008 % (slow, both modes) | all, both modes | extracted INT1 | met, margin lost (signoff/pending) |
 | wake_time | 10 us | 8.259 us (slow, 1 MHz); 6.568 to 6.572 us at 4 MHz | all, both modes | extracted INT1 | met |
 | bias_startup, ramp over release | 0.98 to 1.02 | 1.000 | all, both modes | schematic | met |
 | int1_pm_dm | 55 deg | 58.3 deg (fast, 4 MHz) | all, both modes, lower of phi1 and phi2 | extracted | met |
@@ -123,7 +123,7 @@ which gmin and source stepping fail at slow. The paths add about 1.3 nA to idd_n
 |---|---|---|
 | VDD, VSS | supply | 1.08 V to 1.32 V |
 | VREFP, VREFN | in | reference, 1.0 V and 0 V, each from a 50 ohm source |
-| INP, INN | in | differential input, common mode 0.5 V, full scale +/-1.0 V differential |
+| INP, INN | in | differential input, common mode 0.5 V, full scale +/-1.0 V differential; mean code specified for DC inputs from -0.55 to +0.62 of full scale, larger DC inputs not covered |
 | CLK | in | 1 MHz (FAST low) or 4 MHz (FAST high), 50% duty |
 | PD | in | high: powered down, no bias, ladder open, clocks gated, logic reset |
 | FAST | in | high: raised bias for the 4 MHz clock |

@@ -32,7 +32,7 @@ the modulator converts is not handled.
 |---|---|---|
 | VDD, VSS | supply | 1.08 V to 1.32 V |
 | VREFP, VREFN | in | reference, 1.0 V and 0 V, each from a 50 ohm source |
-| INP, INN | in | differential input, common mode 0.5 V, full scale +/-1.0 V differential |
+| INP, INN | in | differential input, common mode 0.5 V, full scale +/-1.0 V differential; mean code specified for DC inputs from -0.55 to +0.62 of full scale, larger DC inputs not covered |
 | CLK | in | 1 MHz (FAST low) or 4 MHz (FAST high), 50% duty |
 | PD | in | high: powered down, no bias, ladder open, clocks gated, logic reset |
 | FAST | in | high: raised bias for the 4 MHz clock |
@@ -115,8 +115,8 @@ model, no mismatch).
 
 | row | limit | result | run | from |
 |---|---|---|---|---|
-| function_typical | 0.5 % FS | 0.3352 % FS (1 MHz), 0.3420 % FS (4 MHz) | `loop`, tt, CI run of 15515aa | extracted INT1 |
-| mean_code | 0.5 % FS | 0.3695 % FS at worst (fast) | `loop`, every corner and mode, CI run of 15515aa | extracted INT1 |
+| function_typical | 0.5 % FS | 0.3352 % FS (1 MHz), 0.3420 % FS (4 MHz), worst of DC inputs -0.55, +0.08, +0.62 FS | `loop`, tt, CI run of 15515aa | extracted INT1 |
+| mean_code | 0.5 % FS | 0.3695 % FS at worst (fast), worst of DC inputs -0.55, +0.08, +0.62 FS | `loop`, every corner and mode, CI run of 15515aa | extracted INT1 |
 | wake_time | 10 us | 8.259 us (slow, 1 MHz) | `wake`, every corner and mode, CI run of 15515aa | extracted INT1 |
 | bias_startup | 0.98 to 1.02 | 1.000 | `startup`, every corner and mode, CI run of 15515aa | schematic |
 | int1_pm_dm | 55 deg | 58.3 deg (fast, 4 MHz) | `stability`, CI run of 15515aa | extracted |
