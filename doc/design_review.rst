@@ -231,5 +231,4 @@ Severity is *blocks* (a row cannot be met without the fix) or *risk* (a row can 
      - The model halved OTA1's flicker (held-phase loop-gain ratio), hiding a fast-corner SNDR miss.
      - blocks sndr_1mhz, sndr_4mhz
      - Open-loop OTA1 .noise, beta1 from Cvg; OTA1 pair 96u, mirrors l=1.5u.
-     - Row model_flicker_source 1.000; sndr_1mhz 77.51 dB and sndr_4mhz 78.23 dB at worst in the CI run
-       of commit 15515aa; doc/notes/model-ota1-flicker.md.
+     - Row model_flicker_source, CI run of commit 15515aa; doc/notes/model-ota1-flicker.md.

@@ -67,10 +67,10 @@ mode to VCMO within about four clocks.
 ## Performance
 
 The figures below come from benches/stability.sp on the flat extraction of sakmod_int1 (OTA1 as
-drawn) with the schematic bias generator, OTA2 and summer, in the CI run of commit 15515aa. The gain is the loaded gain from the OTA inputs to
-its outputs at 1 kHz in the integrator's own network, the lower of the two phases. The margins are the
-lower of the phi1 and phi2 configurations; OTA1's differential margin is set by phi1, where INT1
-holds with a feedback factor near 0.9.
+drawn) with the schematic bias generator, OTA2 and summer, in the CI run of commit 15515aa. The
+gain is the loaded gain from the OTA inputs to its outputs at 1 kHz in the integrator's own network,
+the lower of the two phases. The margins are the lower of the phi1 and phi2 configurations; OTA1's
+differential margin is set by phi1, where INT1 holds with a feedback factor near 0.9.
 
 | corner | fast | OTA1 gain (dB) | OTA2 gain (dB) | int1 DM (deg) | int1 CM (deg) | int2 DM (deg) | int2 CM (deg) |
 |---|---|---|---|---|---|---|---|
