@@ -244,7 +244,9 @@ vc2bp xint2.xota.gbp xint2.xota.xcsbp.1 dc 0 ac 0
 vc2bn xint2.xota.gbn xint2.xota.xcsbn.1 dc 0 ac 0
 ic2 0 xint2.xota.cmg dc 0 ac 0
 
-.tran 0.5n {stop} 0 2n
+* settling transient, steps up to 5 ns: at tt, 4 MHz every printed figure within 0.01 % of 2 ns
+* steps, in 0.64 of the run time (doc/notes/loop-runtime.md)
+.tran 0.5n {stop} 0 5n
 
 .control
 set num_threads=1
