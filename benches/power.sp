@@ -47,6 +47,8 @@ vhalf half 0 {vdd / 2}
 * deck has no XSPICE device to lower it) the wake counter dropped counts in the whole circuit,
 * because steps across the LCLK edges were too long (see the note on flop tolerance).
 .option reltol=1e-4 trtol=1
+* KLU: power_uw as with Sparse to the printed digit, 0.87 of its time (tt, 4 MHz)
+.options klu
 
 * start from zero with a supply ramp, as the loop does
 .tran {period / 20} {stop} uic
