@@ -56,10 +56,14 @@ vhalf half 0 {vdd / 2}
 * step windows: no step onto an internal edge exceeds 1 ns (doc/notes/loop-stop.md)
 .include $ROOT/benches/step_windows.inc
 
+* KLU and the usual trtol of 7, as in the loop bench (doc/notes/loop-runtime.md)
+.options klu
+
 .tran {period / 20} {stop}
 
 .control
 set num_threads=1
+set xtrtol=7
 save v(clk) v(xdut.p1) v(xdut.p2) v(xdut.rst) v(xdut.hold) i(vprobe) v(time_release) v(time_stop)
 + v(time_period) v(half) v(xdut.xquant.sp) v(xdut.xquant.sn) v(xdut.xquant.r3)
 run
