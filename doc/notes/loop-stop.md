@@ -159,7 +159,8 @@ only its own resistor (benches/step_windows.inc, included by both decks) puts a 
 after it, and from 2.5 ns before each CLK rise to 30 ns after it. After a breakpoint ngspice takes a
 tenth of the spacing and doubles the step, so no step in a window exceeds 1 ns, and the first step
 into an edge starts from a solution a fraction of a nanosecond old. Between the windows nothing
-switches, and the step grows as before. The runs stay at trtol 1, which the XSPICE logic sets.
+switches, and the step grows as before. The runs kept trtol 1, which the XSPICE logic sets, until
+the 0.5 ns trains (doc/notes/loop-runtime.md).
 
 | deck (copies outside CI, tt unless named) | result |
 |---|---|
@@ -172,8 +173,10 @@ switches, and the step grows as before. The runs stay at trtol 1, which the XSPI
 
 At xtrtol 7 the step through the LAT fall and the P2D rise grew from 0.2 to 1.08 ns within the
 window, and the run stopped on the 1.08 ns step; at trtol 1 the truncation-error control keeps the
-same steps between 0.02 and 0.15 ns. The windows bound the step into an edge, and trtol 1 the step
-through it, so the benches keep both.
+same steps between 0.02 and 0.15 ns. The windows bound the step into an edge, and trtol 1 bounded
+the step through it until 0.5 ns trains took that part: the benches now run at xtrtol 7 with a
+breakpoint every 0.5 ns through P2D and LAT and for 5 ns after each CLK fall
+(doc/notes/loop-runtime.md).
 
 ## Runs with the step windows
 
