@@ -64,7 +64,7 @@ Severity is *blocks* (a row cannot be met without the fix) or *risk* (a row can 
      - Cu = 150 fF (Cs1 = 1.05 pF) and 1.5 times the OTA1 current.
      - The ``model`` bench prints OTA1's white noise a sample referred to the input (int1_noise_*_uv,
        269 to 291 uV at slow, 353 to 382 uV at fast) beside sqrt(8kT/Cs1) (ktc_*_uv, 148 and 202 uV),
-       both from the ``model`` bench with 10 samples at each corner in the CI run of commit 15515aa.
+       both from the ``model`` bench with 10 samples at each corner in the CI run of commit 7738128.
    * - R7
      - Symmetric SR latches settle at mid-rail in power-down and bias seven logic inputs at their trip
        point, about 0.5 mA against the 2 uA limit.
@@ -130,7 +130,7 @@ Severity is *blocks* (a row cannot be met without the fix) or *risk* (a row can 
        phase-margin rows on the extracted netlist at every corner and both modes.
      - signoff/sakmod_int1.toml (kind analog): DRC and LVS of the four leaves and the joined
        sakmod_int1, and the ``stability`` bench on its flat extraction at every corner in both modes:
-       int1_pm_dm 58.3 deg and int1_pm_cm 89.3 deg at worst in the CI run of commit 15515aa
+       int1_pm_dm 58.3 deg and int1_pm_cm 89.3 deg at worst in the CI run of commit 7738128
        (doc/layout.md). The whole-circuit benches of signoff/sakmod.toml simulate the same extraction.
    * - R14
      - Whole-circuit transients stop with "timestep too small" at a fixed instant of each deck, most often
@@ -142,20 +142,19 @@ Severity is *blocks* (a row cannot be met without the fix) or *risk* (a row can 
        the power-down operating point, kit buffers on the logic's inputs and outputs. Then the step:
        the loop and wake benches put a breakpoint every 2.5 ns from 2.5 ns before to 47.5 ns after each
        CLK fall and to 30 ns after each CLK rise, so no step onto an internal edge exceeds 1 ns, and
-       keep trtol 1 for the steps through it.
+       every 0.5 ns through P2D and LAT and for 5 ns after each CLK fall, at xtrtol 7.
      - ``loop`` and ``wake`` benches at every corner and mode: all twelve runs reach their end in the CI
-       run of commit 29d8107; doc/notes/loop-stop.md holds the stopped decks, the diagnostic runs and the
+       run of commit 7738128; doc/notes/loop-stop.md holds the stopped decks, the diagnostic runs and the
        runs with the windows.
    * - R15
      - A loop run costs 14 to 18 s of CPU a clock at 4 MHz; 420 of the 865 MOS devices sit in the seven
        comparators and 123 in the clock generator.
      - blocks the CI time budget
      - Comparator of 26 devices (182 for the seven) with the offset row still met; clock generator of
-       90 devices; only measured nodes saved. xtrtol 7 halves the time within the step windows but
-       stopped three of six runs, so the benches keep trtol 1.
+       90 devices; only measured nodes saved; KLU, and xtrtol 7 within the 0.5 ns trains of R14.
      - README run-time table from the CI run. Over the 20 minute budget; listed in signoff/pending
        (loop-runtime) with doc/notes/loop-runtime.md. With the extracted first integrator a loop run
-       took 5270 to 5477 s in the CI run of commit 15515aa.
+       took 4151 to 4434 s in the CI run of commit 7738128.
    * - R16
      - A power-down release while CLK is high makes a runt phi1 and LCLK edge that the wake sequencer
        counts, so the reset lasts 5.91 us at 4 MHz.
@@ -215,10 +214,10 @@ Severity is *blocks* (a row cannot be met without the fix) or *risk* (a row can 
      - risk mean_code, model_agreement
      - The miss came from long steps across the edges. Within the step windows of R14 the INT1 steps
        fit dv = b (x - y) + a v1 + c to 0.0063 % of full scale at xtrtol 7 and 0.0034 % at trtol 1; the
-       benches keep trtol 1 (R14).
-     - Every ``loop`` run prints ``int1_gain``, ``int1_leak`` and ``int1_step_residual_pct``: 0.022 to
-       0.024 % at 1 MHz and tt, 0.13 and 0.20 % at fast and slow 4 MHz (CI run of commit 29d8107); the
-       decks outside CI are in doc/notes/loop-runtime.md.
+       benches run at xtrtol 7 within the 0.5 ns trains of R14.
+     - Every ``loop`` run prints ``int1_gain``, ``int1_leak`` and ``int1_step_residual_pct``: 0.322 to
+       0.401 % on the extracted INT1 (CI run of commit 7738128), within 0.007 % of the runs at trtol 1;
+       0.022 to 0.20 % on the schematics (CI run of commit 29d8107); doc/notes/loop-runtime.md.
    * - R23
      - With LAT falling about 8 ns into phi2 (a deck outside CI) the comparator outputs changed at
        the LAT fall in 16 of 34 clocks: both first-stage drains rise at precharge, and the second
@@ -231,4 +230,4 @@ Severity is *blocks* (a row cannot be met without the fix) or *risk* (a row can 
      - The model halved OTA1's flicker (held-phase loop-gain ratio), hiding a fast-corner SNDR miss.
      - blocks sndr_1mhz, sndr_4mhz
      - Open-loop OTA1 .noise, beta1 from Cvg; OTA1 pair 96u, mirrors l=1.5u.
-     - Row model_flicker_source, CI run of commit 15515aa; doc/notes/model-ota1-flicker.md.
+     - Row model_flicker_source, CI run of commit 7738128; doc/notes/model-ota1-flicker.md.
