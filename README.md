@@ -21,7 +21,7 @@ that sets the full scale. A pin selects a 1 MHz clock at low bias or a 4 MHz clo
 
 ## Results
 
-The figures below come from `.ci/run` in a clean clone of commit 15515aa (2026-12-26), with OTA1's
+The figures below come from `.ci/run` in a clean clone of commit 7738128 (2026-12-26), with OTA1's
 96u input pair and l=1.5u mirrors (doc/ota.md). The first integrator is drawn (doc/layout.md), and
 every whole-circuit bench (loop, wake, power, power-down, stability) simulates the flat extraction
 of sakmod_int1 (C only) with the other blocks as schematics; those figures are marked extracted.
@@ -32,8 +32,8 @@ holds stand in signoff/pending.
 
 | row | limit | result | where | netlist | status |
 |---|---|---|---|---|---|
-| function_typical, mean code at tt, DC inputs -0.55, +0.08, +0.62 FS | 0.5 % FS | 0.3352 % FS (1 MHz), 0.3420 % FS (4 MHz) | tt, both modes | extracted INT1 | met |
-| mean_code, every corner, same DC inputs | 0.5 % FS | 0.3695 % FS (fast, both modes); from 0.3008 % (slow, both modes) | all, both modes | extracted INT1 | met, margin lost (signoff/pending) |
+| function_typical, mean code at tt, DC inputs -0.55, +0.08, +0.62 FS | 0.5 % FS | 0.3352 % FS (both modes) | tt, both modes | extracted INT1 | met |
+| mean_code, every corner, same DC inputs | 0.5 % FS | 0.3695 % FS (fast, both modes); from 0.3008 % (slow, 4 MHz) | all, both modes | extracted INT1 | met, margin lost (signoff/pending) |
 | wake_time | 10 us | 8.259 us (slow, 1 MHz); 6.568 to 6.572 us at 4 MHz | all, both modes | extracted INT1 | met |
 | bias_startup, ramp over release | 0.98 to 1.02 | 1.000 | all, both modes | schematic | met |
 | int1_pm_dm | 55 deg | 58.3 deg (fast, 4 MHz) | all, both modes, lower of phi1 and phi2 | extracted | met |
@@ -54,12 +54,12 @@ The loop bench also prints the review figures of the same run (extracted INT1):
 
 | run | worst level error | v1 peak per side | DOUT differs from therm | INT1 fit b, a, largest residual |
 |---|---|---|---|---|
-| tt, 1 MHz | 0.3352 % | 273.2 and 284.3 mV | 0 cycles | 0.9662, -0.0160, 0.352 % FS |
-| tt, 4 MHz | 0.3420 % | 278.2 and 276.7 mV | 0 cycles | 0.9745, -0.0107, 0.350 % FS |
-| slow, 1 MHz | 0.3008 % | 276.4 and 301.1 mV | 0 cycles | 0.9540, -0.0245, 0.327 % FS |
-| slow, 4 MHz | 0.3008 % | 274.0 and 301.0 mV | 0 cycles | 0.9663, -0.0151, 0.335 % FS |
-| fast, 1 MHz | 0.3695 % | 273.1 and 278.4 mV | 0 cycles | 0.9710, -0.0122, 0.389 % FS |
-| fast, 4 MHz | 0.3695 % | 268.1 and 272.0 mV | 0 cycles | 0.9752, -0.0093, 0.395 % FS |
+| tt, 1 MHz | 0.3352 % | 296.4 and 292.7 mV | 0 cycles | 0.9666, -0.0154, 0.346 % FS |
+| tt, 4 MHz | 0.3352 % | 282.1 and 277.7 mV | 0 cycles | 0.9750, -0.0099, 0.345 % FS |
+| slow, 1 MHz | 0.3077 % | 276.8 and 301.6 mV | 0 cycles | 0.9544, -0.0239, 0.322 % FS |
+| slow, 4 MHz | 0.3008 % | 281.3 and 308.7 mV | 0 cycles | 0.9663, -0.0146, 0.332 % FS |
+| fast, 1 MHz | 0.3695 % | 273.0 and 279.3 mV | 0 cycles | 0.9709, -0.0124, 0.391 % FS |
+| fast, 4 MHz | 0.3695 % | 269.8 and 272.4 mV | 0 cycles | 0.9749, -0.0100, 0.401 % FS |
 
 On the schematics (CI run of commit 29d8107) the worst level error was 0.0082 to 0.0261 % FS. The
 extracted array couples the sampling bottom plates to the top plates more than the DAC bottom
@@ -78,7 +78,7 @@ Figures of the blocks on their own benches, on the schematics unless marked extr
 
 | figure | result | run |
 |---|---|---|
-| OTA1 loaded gain | 38.8 to 47.2 dB (extracted INT1) | stability bench, every corner and mode, CI run of 15515aa |
+| OTA1 loaded gain | 38.7 to 47.2 dB (extracted INT1) | stability bench, every corner and mode, CI run of 7738128 |
 | phi1 to phi2 non-overlap | 1.95 ns (fast) to 3.09 ns (slow) | `signoff sim signoff/sakmod.toml clkgen --corner C` |
 | phi2d fall to phi1 rise | 1.93 ns (fast) to 3.98 ns (slow) | same |
 | phi2d delay after phi2 | 15.8 ns (fast) to 27.9 ns (slow) | same |
@@ -180,26 +180,27 @@ CI (`.ci/run`) installs the Debian packages it uses and runs `make check` with a
 
 ## Run times
 
-Wall time of one single-threaded run in the CI run of commit 15515aa (extracted first integrator,
+Wall time of one single-threaded run in the CI run of commit 7738128 (extracted first integrator,
 other blocks schematic), from the first to the last file of its run folder, with 8 cores shared by
 up to eight runs, so a run on an idle core is shorter.
 
 | bench | tt, 1 MHz | tt, 4 MHz | slow, 1 MHz | slow, 4 MHz | fast, 1 MHz | fast, 4 MHz |
 |---|---|---|---|---|---|---|
-| loop | 5270 s | 5356 s | 5477 s | 5319 s | 5376 s | 5367 s |
-| wake | 138 s | 525 s | 142 s | 489 s | 135 s | 452 s |
-| stability | 62 s | 74 s | 64 s | 77 s | 56 s | 64 s |
-| startup | 3 s | 3 s | 3 s | 4 s | 3 s | 3 s |
-| power (tt only) | 879 s | 1217 s | | | | |
-| powerdown (no mode) | 117 s at tt | | 322 s | | 137 s | |
-| comparator (tt only) | 247 s for 30 samples | | | | | |
-| model (both modes a run) | 174 to 260 s a sample, 6128 s for the 30 samples of the three corners | | | | | |
-| flow (no corners) | 109 s | | | | | |
-| dwa (no corners) | 8 s | | | | | |
+| loop | 4151 s | 4236 s | 4300 s | 4434 s | 4257 s | 4314 s |
+| wake | 132 s | 471 s | 118 s | 491 s | 135 s | 464 s |
+| stability | 79 s | 83 s | 71 s | 97 s | 69 s | 87 s |
+| startup | 4 s | 6 s | 5 s | 5 s | 4 s | 5 s |
+| power (tt only) | 1056 s | 1369 s | | | | |
+| powerdown (no mode) | 134 s at tt | | 314 s | | 140 s | |
+| comparator (tt only) | 199 s for 30 samples | | | | | |
+| model (both modes a run) | 167 to 255 s a sample, 6743 s for the 30 samples of the three corners | | | | | |
+| flow (no corners) | 125 s | | | | | |
+| dwa (no corners) | 11 s | | | | | |
 
-These runs add up to 43,631 s (727 minutes); the faults took 413 s of wall time and the first
-integrator's configuration about 2 minutes. The whole `.ci/run` took 101 minutes, most of it the six
-loop runs side by side, with 44,878 s of CPU in all. That misses the 20 minute budget of a loop run,
-the 1 minute a sample of the model and the 200 minutes of single-core time that a two-core machine
+These runs add up to 38,248 s (637 minutes); the faults took 474 s of wall time and the first
+integrator's configuration about 2 minutes. The whole `.ci/run` took 91 minutes, most of it the six
+loop runs side by side, with 39,700 s of CPU in all. The loop and wake benches run at xtrtol 7 with
+the KLU solver, the power bench with KLU. That misses the 20 minute budget of a loop run, the
+1 minute a sample of the model and the 200 minutes of single-core time that a two-core machine
 allows; doc/notes/loop-runtime.md gives the loop's cost and what was tried, and both misses are
 listed in signoff/pending. The loop bench's time-out in signoff/sakmod.toml is 150 minutes.

@@ -9,7 +9,7 @@ reference from the bench sets the full scale.
 
 Each figure below names the run that made it and whether it comes from the schematics, from the
 extracted first integrator with the other blocks as schematics, or from the real-number model.
-Figures named "CI run of 15515aa" come from `.ci/run` in a clean clone of that commit. Corners
+Figures named "CI run of 7738128" come from `.ci/run` in a clean clone of that commit. Corners
 are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives).
 
 ## Modes
@@ -44,7 +44,7 @@ A code k stands for the level (2k - 7)/7 of full scale.
 
 | event | timing | run |
 |---|---|---|
-| PD release to bias within 2 % and the first conversion clock | 8.259 us (slow, 1 MHz) at most; 6.568 to 6.572 us at 4 MHz | `wake` bench, every corner and mode, CI run of 15515aa, extracted INT1 |
+| PD release to bias within 2 % and the first conversion clock | 8.259 us (slow, 1 MHz) at most; 6.568 to 6.572 us at 4 MHz | `wake` bench, every corner and mode, CI run of 7738128, extracted INT1 |
 | integrator reset after the release | until the 7th (1 MHz) or 25th (4 MHz) rising CLK edge, 6 us or more | logic, `dwa` bench |
 | DOUT | changes a few ns after CLK rises, stable when CLK falls | `loop` bench: DOUT equals therm in every decoded cycle of the six runs |
 | first code after the wake | discard it: the first decision sees a summer reset at the input | doc/notes/loop-first-decision.md |
@@ -58,9 +58,9 @@ fast=0`, extracted INT1): the supply current, HOLD and the integrator reset afte
 
 | figure | result | limit | run |
 |---|---|---|---|
-| power at 4 MHz, tt | 136.2 uW | 220 uW | `power` bench, CI run of 15515aa, extracted INT1, logic as standard cells |
+| power at 4 MHz, tt | 136.2 uW | 220 uW | `power` bench, CI run of 7738128, extracted INT1, logic as standard cells |
 | power at 1 MHz, tt | 38.3 uW | 80 uW | same |
-| power-down current | 1.17 uA (fast, 85 C), 0.032 uA (tt), 0.0039 uA (slow) | 2 uA | `powerdown` bench, CI run of 15515aa, extracted INT1 |
+| power-down current | 1.17 uA (fast, 85 C), 0.032 uA (tt), 0.0039 uA (slow) | 2 uA | `powerdown` bench, CI run of 7738128, extracted INT1 |
 
 ## Signal performance
 
@@ -72,7 +72,7 @@ node. Peak SNDR is the best of an amplitude sweep from -12 to -1 dBFS, from 1638
 The white noise of the clocked circuit is an estimate from .noise of the held phase.
 
 Peak SNDR and in-band SFDR over 10 mismatch samples at each corner, from the `model` bench in the
-CI run of 15515aa (model, extracted INT1 capacitors and OTA1, schematic blocks otherwise):
+CI run of 7738128 (model, extracted INT1 capacitors and OTA1, schematic blocks otherwise):
 
 | corner | peak SNDR, 1 MHz | peak SNDR, 4 MHz | in-band SFDR, 1 MHz | in-band SFDR, 4 MHz |
 |---|---|---|---|---|
@@ -105,38 +105,38 @@ model, no mismatch).
 
 | figure | result | run |
 |---|---|---|
-| comparator offset, untrimmed, 3 sigma about the mean | 15.1 mV (40 mV limit), from -15.1 to 14.4 mV | `comparator` bench, tt, 30 mismatch samples, CI run of 15515aa, schematic |
-| comparator thresholds referred to the input, sigma over 10 samples | 28 to 48 mV (0.10 to 0.17 of a quantizer step) | `model` bench, comparator-offset deck, each corner, CI run of 15515aa, model input from schematic comparators and ladder |
+| comparator offset, untrimmed, 3 sigma about the mean | 15.1 mV (40 mV limit), from -15.1 to 14.4 mV | `comparator` bench, tt, 30 mismatch samples, CI run of 7738128, schematic |
+| comparator thresholds referred to the input, sigma over 10 samples | 28 to 48 mV (0.10 to 0.17 of a quantizer step) | `model` bench, comparator-offset deck, each corner, CI run of 7738128, model input from schematic comparators and ladder |
 | largest threshold error referred to the input | 96 mV (slow) | same |
-| the seven DAC units within a sample | within 0.3 % of each other (137.71 to 138.10 fF in fast sample 1) | `model` bench, capacitance deck on the extracted array, CI run of 15515aa |
-| effect of the OTA and threshold figures on the loop's DC means | 0.0137 % FS at most | `model` bench, dc_ota_effect figures, CI run of 15515aa |
+| the seven DAC units within a sample | within 0.3 % of each other (137.71 to 138.10 fF in fast sample 1) | `model` bench, capacitance deck on the extracted array, CI run of 7738128 |
+| effect of the OTA and threshold figures on the loop's DC means | 0.0137 % FS at most | `model` bench, dc_ota_effect figures, CI run of 7738128 |
 
 ## Specification rows
 
 | row | limit | result | run | from |
 |---|---|---|---|---|
-| function_typical | 0.5 % FS | 0.3352 % FS (1 MHz), 0.3420 % FS (4 MHz), worst of DC inputs -0.55, +0.08, +0.62 FS | `loop`, tt, CI run of 15515aa | extracted INT1 |
-| mean_code | 0.5 % FS | 0.3695 % FS at worst (fast), worst of DC inputs -0.55, +0.08, +0.62 FS | `loop`, every corner and mode, CI run of 15515aa | extracted INT1 |
-| wake_time | 10 us | 8.259 us (slow, 1 MHz) | `wake`, every corner and mode, CI run of 15515aa | extracted INT1 |
-| bias_startup | 0.98 to 1.02 | 1.000 | `startup`, every corner and mode, CI run of 15515aa | schematic |
-| int1_pm_dm | 55 deg | 58.3 deg (fast, 4 MHz) | `stability`, CI run of 15515aa | extracted |
+| function_typical | 0.5 % FS | 0.3352 % FS (both modes), worst of DC inputs -0.55, +0.08, +0.62 FS | `loop`, tt, CI run of 7738128 | extracted INT1 |
+| mean_code | 0.5 % FS | 0.3695 % FS at worst (fast), worst of DC inputs -0.55, +0.08, +0.62 FS | `loop`, every corner and mode, CI run of 7738128 | extracted INT1 |
+| wake_time | 10 us | 8.259 us (slow, 1 MHz) | `wake`, every corner and mode, CI run of 7738128 | extracted INT1 |
+| bias_startup | 0.98 to 1.02 | 1.000 | `startup`, every corner and mode, CI run of 7738128 | schematic |
+| int1_pm_dm | 55 deg | 58.3 deg (fast, 4 MHz) | `stability`, CI run of 7738128 | extracted |
 | int1_pm_cm | 55 deg | 89.3 deg (slow, 4 MHz) | same | extracted |
-| int2_pm_dm | 55 deg | 76.0 deg (fast, 4 MHz) | `stability`, CI run of 15515aa | schematic INT2, extracted INT1 |
+| int2_pm_dm | 55 deg | 76.0 deg (fast, 4 MHz) | `stability`, CI run of 7738128 | schematic INT2, extracted INT1 |
 | int2_pm_cm | 55 deg | 81.9 deg (slow, 4 MHz) | same | schematic INT2, extracted INT1 |
-| comparator_offset | 40 mV | 15.1 mV | `comparator`, tt, 30 samples, CI run of 15515aa | schematic |
-| power_4mhz | 220 uW | 136.2 uW | `power`, tt, CI run of 15515aa | extracted INT1 |
+| comparator_offset | 40 mV | 15.1 mV | `comparator`, tt, 30 samples, CI run of 7738128 | schematic |
+| power_4mhz | 220 uW | 136.2 uW | `power`, tt, CI run of 7738128 | extracted INT1 |
 | power_1mhz | 80 uW | 38.3 uW | same | extracted INT1 |
-| powerdown_current | 2 uA | 1.17 uA | `powerdown`, fast, CI run of 15515aa | extracted INT1 |
-| sndr_1mhz | 76 dB | 77.51 dB (fast sample 9) | `model`, every corner, 10 samples, CI run of 15515aa | model |
+| powerdown_current | 2 uA | 1.17 uA | `powerdown`, fast, CI run of 7738128 | extracted INT1 |
+| sndr_1mhz | 76 dB | 77.51 dB (fast sample 9) | `model`, every corner, 10 samples, CI run of 7738128 | model |
 | sndr_4mhz | 76 dB | 78.23 dB (fast sample 9) | same | model |
 | model_flicker_source | 0.95 to 1.05 | 1.0000 | same | model against OTA1's open-loop .noise |
-| model_agreement | 0.5 % FS | 0.0412 % FS (0.0275 to 0.0412) | `loop`, every corner and mode, CI run of 15515aa | model against extracted INT1 |
+| model_agreement | 0.5 % FS | 0.0412 % FS (0.0275 to 0.0412) | `loop`, every corner and mode, CI run of 7738128 | model against extracted INT1 |
 | sndr_stretch_1mhz, sndr_stretch_4mhz | 80 dB, stretch | 77.51 and 78.23 dB | `model`, as above | model |
 | sfdr_stretch_1mhz, sfdr_stretch_4mhz | 88 dB, stretch | 81.1 and 82.5 dB | same | model |
-| dwa_equation | 0 | 0 mismatches | `dwa`, CI run of 15515aa | logic |
+| dwa_equation | 0 | 0 mismatches | `dwa`, CI run of 7738128 | logic |
 | dwa_shaping | 1.0 element | 0.857 | same | logic |
 | logic_reset | 0 | 0 unknown outputs | same | logic |
-| flow_violations | 0 | 0 | `flow`, CI run of 15515aa | stock flow |
+| flow_violations | 0 | 0 | `flow`, CI run of 7738128 | stock flow |
 | slack_slow | 0 ns | 0.364 ns | same | stock flow |
 | slack_fast | 0 ns | 0.124 ns | same | stock flow |
 

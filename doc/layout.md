@@ -62,7 +62,7 @@ capacitance-only extraction, and both int1 phase-margin rows on the flat extract
 at every corner in both modes. The whole-circuit benches of signoff/sakmod.toml simulate the same
 flat extraction in place of spice/sakmod_int1.spice.
 
-Figures of `signoff run signoff/sakmod_int1.toml` in the CI run of commit 15515aa, with OTA1's
+Figures of `signoff run signoff/sakmod_int1.toml` in the CI run of commit 7738128, with OTA1's
 96u/0.5u input pair and 4u/1.5u mirrors (extracted):
 
 | item | figure |

@@ -86,11 +86,11 @@ to 6 ns after the LCLK fall, and the DAC takes the selection about 20 ns into ph
 from therm to the select lines is held to 10 ns from that fall. FAST is a mode pin and is not timed.
 The platform's routing tracks miss the cells' grid, so flow/tracks.tcl puts Metal1 to Metal5 on it.
 
-| figure | result (flow bench, CI run of 15515aa) | limit |
+| figure | result (flow bench, CI run of 7738128) | limit |
 |---|---|---|
 | violations (routing rules and antennas) | 0 | 0 |
 | slack_slow_ns, worst setup or hold | 0.364 ns | 0 or more |
 | slack_fast_ns, worst setup or hold | 0.124 ns | 0 or more |
 
 At the slow corner the therm-to-select path has 0.544 ns of slack against its 10 ns. The run took
-109 s in that CI run.
+125 s in that CI run.

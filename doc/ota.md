@@ -67,7 +67,7 @@ mode to VCMO within about four clocks.
 ## Performance
 
 The figures below come from benches/stability.sp on the flat extraction of sakmod_int1 (OTA1 as
-drawn) with the schematic bias generator, OTA2 and summer, in the CI run of commit 15515aa. The
+drawn) with the schematic bias generator, OTA2 and summer, in the CI run of commit 7738128. The
 gain is the loaded gain from the OTA inputs to its outputs at 1 kHz in the integrator's own network,
 the lower of the two phases. The margins are the lower of the phi1 and phi2 configurations; OTA1's
 differential margin is set by phi1, where INT1 holds with a feedback factor near 0.9.
@@ -76,9 +76,9 @@ differential margin is set by phi1, where INT1 holds with a feedback factor near
 |---|---|---|---|---|---|---|---|
 | tt | 0 | 42.3 | 41.9 | 70.6 | 93.0 | 82.9 | 86.9 |
 | tt | 1 | 45.9 | 44.7 | 62.8 | 91.6 | 79.7 | 83.4 |
-| slow | 0 | 38.8 | 37.1 | 78.6 | 92.9 | 88.1 | 87.9 |
-| slow | 1 | 43.2 | 42.4 | 69.9 | 89.3 | 86.2 | 81.9 |
-| fast | 0 | 44.5 | 44.5 | 65.3 | 93.3 | 79.3 | 86.5 |
+| slow | 0 | 38.7 | 37.0 | 78.6 | 92.9 | 88.1 | 87.9 |
+| slow | 1 | 43.1 | 42.4 | 69.9 | 89.3 | 86.2 | 81.9 |
+| fast | 0 | 44.5 | 44.4 | 65.3 | 93.3 | 79.3 | 86.5 |
 | fast | 1 | 47.2 | 44.7 | 58.3 | 92.4 | 76.0 | 84.0 |
 
 The larger input pair and the longer mirrors cost OTA1 12 deg of differential margin at fast, 4 MHz
