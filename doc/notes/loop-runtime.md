@@ -101,8 +101,9 @@ clocks, four side by side on 8 cores (outside CI, `rusage all`):
 | KLU, xtrtol 7 | 440 s | 21438, 1046 |
 
 At xtrtol 7 with KLU two whole 1 MHz runs stopped 3 ns after a CLK fall, at the comparators'
-decision (tt 288.003 us, slow 357.003 us). The step windows now add a breakpoint every 0.5 ns for
-5 ns after each CLK fall. With KLU, xtrtol 7 and that train, all six loop runs
+decision (tt 288.003 us, slow 357.003 us). The cause is not known: no minimal deck was made, so
+the stop stays in signoff/pending (loop-fall-stop). The step windows now add a breakpoint every
+0.5 ns for 5 ns after each CLK fall. With KLU, xtrtol 7 and that train, all six loop runs
 (`signoff sim signoff/sakmod.toml loop --corner tt,slow,fast --at fast=0,1 -j 6`, extracted first
 integrator, outside CI, beside two other runs on 8 cores) reached their ends. The figures in
 brackets are those of the CI run of commit 15515aa at trtol 1:
